@@ -1,0 +1,91 @@
+# gibbon-coil: every step of the flow, from the xschem sources to signoff.
+# The tools are the machine's own; a missing one stops make with one line naming it.
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+PDK        ?= sky130A
+PYTHON_EXE ?= /opt/eda/bin/python3
+PYTHON     ?= python3
+XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+VENV       := .venv
+CELLS      := tgmux2
+BENCHES    := ron iso
+export PDK_ROOT PDK
+
+# need,TOOL: stop here, in one line, when TOOL is not on PATH.
+need = @command -v $(1) >/dev/null 2>&1 || { echo "missing tool: $(1) (needed by make $@)" >&2; exit 127; }
+
+.PHONY: all netlist devices layout signoff extract test pytest demo venv clean
+all: layout
+
+# xschem wants a .xschem folder in HOME; CI's HOME may be empty.
+netlist: $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.spice)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	$(call need,xschem)
+	@mkdir -p build/netlist "$${HOME:-/tmp}/.xschem"
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o $(CURDIR)/build/netlist -N $*.spice $*.sch
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@" >&2; rm -f $@; exit 1; }
+
+build/benches/%.spice: xschem/%.sch $(CELLS:%=xschem/%.sym)
+	$(call need,xschem)
+	@mkdir -p build/benches "$${HOME:-/tmp}/.xschem"
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o $(CURDIR)/build/benches -N $*.spice $*.sch
+	@grep -q '^\.control' $@ || { echo "xschem wrote no .control block in $@" >&2; rm -f $@; exit 1; }
+
+devices: build/devices/tgmux2.done
+build/devices/%.done: build/netlist/%.spice layout/devices.tcl
+	$(call need,magic)
+	@mkdir -p build/devices
+	CELL=$* NETLIST=build/netlist/$*.spice OUTDIR=build/devices \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl </dev/null >build/devices/$*.log 2>&1 \
+	  || { tail -20 build/devices/$*.log >&2; exit 1; }
+	@touch $@
+
+layout: $(CELLS:%=build/gds/%.gds)
+build/gds/%.gds: build/devices/%.done layout/%.py
+	$(call need,klayout)
+	@test -x $(PYTHON_EXE) || { echo "missing tool: $(PYTHON_EXE), a Python with the klayout module (needed by make $@)" >&2; exit 127; }
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/$*.py --netlist build/netlist/$*.spice --devices build/devices --out $@
+
+signoff: netlist layout
+	$(call need,signoff)
+	$(call need,ngspice)
+	$(call need,netgen)
+	signoff run signoff/coilpad.toml
+
+clean:
+	rm -rf build
+
+# build/extracted/CELL.spice: Magic's extraction as signoff makes it (signoff extract).
+extract: $(CELLS:%=build/extracted/%.spice)
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/coilpad.toml
+	$(call need,signoff)
+	$(call need,netgen)
+	signoff extract signoff/coilpad.toml $*
+
+# The venv holds the package and what its tests import; nothing else is installed.
+venv: $(VENV)/.done
+$(VENV)/.done: pyproject.toml
+	$(call need,$(PYTHON))
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e '.[test]'
+	@touch $@
+
+# What CI runs: the whole flow from source, the tests, then signoff on what was just built.
+test: venv netlist layout extract
+	$(call need,ngspice)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python -m pytest -q
+	$(MAKE) --no-print-directory signoff
+
+# The main job on the embedded default: for now, build the cells and sign them off.
+demo: venv netlist layout
+	$(call need,signoff)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/coilpad.toml
+	@echo; echo "== specification table (build/signoff/coilpad/spec/table.md)"; cat build/signoff/coilpad/spec/table.md
+	@echo; echo "== open items (signoff/pending)"; grep -v '^#' signoff/pending

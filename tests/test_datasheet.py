@@ -1,0 +1,51 @@
+"""The datasheet generator: its table parser and its refusals."""
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from gibbon_coil import datasheet
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+
+
+def _run_folder(tmp_path, table=None, report=None):
+    folder = tmp_path / "run"
+    (folder / "spec").mkdir(parents=True)
+    if table is not None:
+        (folder / "spec" / "table.md").write_text(table)
+    if report is not None:
+        (folder / "report.json").write_text(report)
+    return folder
+
+
+def test_rows_are_named_and_split_into_measured_and_not(tmp_path):
+    folder = _run_folder(tmp_path, (CASES / "table.md").read_text(),
+                         json.dumps({"verdict": "OPEN", "figures": {"tgmux2.area_um2": 1234.5, "other.area_um2": 1}}))
+    out = tmp_path / "sheet.md"
+    assert datasheet.main(["--run", str(folder), "--limits", str(CASES / "limits.toml"), "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "| mux_ron | <= 120 | 67.5 | ohm | ss_hot | 44 | 67.5 | pass |" in text
+    assert "- bandwidth (>= 1 GHz): open" in text
+    assert "| tgmux2.area_um2 | 1234.5 |" in text and "other.area_um2" not in text
+    assert "verdict OPEN" in text
+
+
+@pytest.mark.parametrize("table, report, says", [
+    (None, "{}", "table.md is missing"),
+    ("| Row | Limit |\n|---|---|\n", json.dumps({"verdict": "OPEN", "figures": {}}), "header"),
+    ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|\n| a | b |\n",
+     json.dumps({"verdict": "OPEN", "figures": {}}), "line of 2 cells"),
+    ((CASES / "table.md").read_text(), None, "report.json is missing"),
+    ((CASES / "table.md").read_text(), "{not json", "not JSON"),
+    ((CASES / "table.md").read_text().replace("largest on-resistance", "smallest"),
+     json.dumps({"verdict": "OPEN", "figures": {}}), "does not"),
+])
+def test_missing_or_garbled_input_fails(tmp_path, capsys, table, report, says):
+    folder = _run_folder(tmp_path, table, report)
+    code = datasheet.main(["--run", str(folder), "--limits", str(CASES / "limits.toml"), "--out", str(tmp_path / "x.md")])
+    assert code == 1
+    assert says in capsys.readouterr().err
+    assert not (tmp_path / "x.md").exists()

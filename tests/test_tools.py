@@ -1,0 +1,54 @@
+"""A missing tool stops make with one line that names it.
+
+Each case copies the Makefile and the sources into a temporary folder, marks
+the step's inputs as made (make -o), and runs the step with a PATH that holds
+every tool but the one taken away."""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+TOOLS = ["xschem", "magic", "klayout", "ngspice", "netgen", "signoff"]
+
+# step that needs the tool, and the inputs that make must take as made
+CASES = {
+    "xschem": ("build/netlist/tgmux2.spice", []),
+    "magic": ("build/devices/tgmux2.done", ["build/netlist/tgmux2.spice"]),
+    "klayout": ("build/gds/tgmux2.gds", ["build/devices/tgmux2.done"]),
+    "ngspice": ("signoff", ["netlist", "layout"]),
+    "netgen": ("signoff", ["netlist", "layout"]),
+    "signoff": ("signoff", ["netlist", "layout"]),
+}
+
+
+def _bin_without(tmp_path, missing):
+    """A folder of links to every tool but one, and to what make and bash need."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    for tool in TOOLS:
+        if tool != missing:
+            found = shutil.which(tool)
+            assert found, f"{tool} is not on PATH, so this test can't take it away"
+            (folder / tool).symlink_to(found)
+    return folder
+
+
+@pytest.mark.parametrize("tool", sorted(CASES))
+def test_missing_tool_stops_make_with_one_line(tmp_path, tool):
+    target, made = CASES[tool]
+    work = tmp_path / "project"
+    work.mkdir()
+    for part in ("Makefile", "xschem", "layout", "signoff"):
+        source = ROOT / part
+        (shutil.copytree if source.is_dir() else shutil.copy)(source, work / part)
+    folder = _bin_without(tmp_path, tool)
+    env = {**os.environ, "PATH": f"{folder}:/usr/bin:/bin", "HOME": str(tmp_path)}
+    args = ["make", "--no-print-directory", *[f"-o{name}" for name in made], target]
+    done = subprocess.run(args, cwd=work, env=env, capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    lines = [line for line in done.stderr.splitlines() if not line.startswith("make:")]
+    assert lines == [f"missing tool: {tool} (needed by make {target})"], done.stderr

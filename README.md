@@ -1,0 +1,59 @@
+# gibbon-coil
+
+A Python sizing tool that puts an on-chip met5 spiral in front of an
+ESD-protected analog input pad on SKY130, and the block that proves it: a bond
+pad with two 5 V ESD diodes and a rail clamp, a switched 50 ohm termination,
+the spiral, and a 2:1 transmission-gate mux (`tgmux2`) feeding 0.5 pF. The
+specification is `signoff/coilpad.limits.toml` (locked; no limit is ever
+revised). The plan is kept beside the project as "gibbon-coil: architecture".
+
+What is built today: the mux `tgmux2`, from its xschem schematic through
+Magic's device generators, a KLayout placement and routing, DRC, LVS,
+extraction, and its two benches (`ron`, `iso`) at the nine corners of the
+specification. Everything not built or not met yet is listed, with its reason,
+in `signoff/pending`; CI prints that list.
+
+## Set-up: two commands
+
+    make demo     # builds the netlists and layouts, runs signoff, prints the specification table and the open items
+    make test     # the whole flow from source, the tests (pytest in a venv), then signoff on what was just built
+
+`make test` is what CI (`.ci/run`) runs. Both create the venv `.venv` that they
+need (Python 3.11 and pytest from PyPI).
+
+## What the project needs on the machine
+
+| tool | used for |
+|---|---|
+| xschem | netlists of the cells and the benches (`make netlist`) |
+| Magic | the kit's device generators (`make devices`); extraction inside signoff |
+| KLayout, with a Python that has the `klayout` module (`$PYTHON_EXE`) | placement and routing (`make layout`); the kit's DRC deck inside signoff |
+| ngspice | every bench |
+| netgen | LVS inside signoff |
+| the SKY130 kit, sky130A under `$PDK_ROOT` | models, generators, rule decks |
+| `signoff` | the project's sign-off |
+| Python 3.11 | the package `gibbon_coil` and its tests |
+
+A missing tool stops `make` with one line that names it.
+
+`signoff run signoff/coilpad.toml` is the project's sign-off; the project writes
+no checks of its own in its place. Its last line is the verdict, and only
+`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything failing
+is on `signoff/pending` with its reason: the block is not signed off yet.
+
+## The flow
+
+    make netlist   xschem -n -s -q -x (the kit's xschemrc)     build/netlist/*.spice, build/benches/*.spice
+    make devices   magic -dnull, layout/devices.tcl           build/devices/ (one GDS a device, the kit's generators)
+    make layout    klayout.db, layout/tgmux2.py                build/gds/tgmux2.gds
+    make extract   signoff extract                             build/extracted/tgmux2.spice
+    make signoff   signoff run signoff/coilpad.toml            build/signoff/coilpad/ (report.json, spec/table.md)
+
+## Folders
+
+`xschem/` cells, symbols and benches; `layout/` Magic Tcl and KLayout Python;
+`gibbon_coil/` the Python package; `signoff/` the configuration, the locked
+limits and `pending`; `tests/` with `cases/` (inputs the project writes),
+`fixtures/` (files taken from elsewhere) and `faults/` (planted-bug patches);
+`probes/` short simulations that answered review cases; `docs/` the datasheet
+and the review table. `build/` is never committed.

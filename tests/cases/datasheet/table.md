@@ -1,0 +1,4 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| largest on-resistance of a selected mux channel with its input swept from 0 to 3.3 V | <= 120 | 67.5 | ohm | ss_hot | 44 | 67.5 | pass |
+| -3 dB bandwidth \| with a bar | >= 1 |  | GHz |  |  |  | open |
