@@ -2,6 +2,8 @@
 
     python3 -m gibbon_coil.datasheet [--run build/signoff/coilpad] [--out docs/datasheet.md]
 
+Rows are named from the locked specification and from the configuration's own rows.
+
 The datasheet names the run that made its figures: the commit of the project
 when signoff ran (marked where the tree had uncommitted changes) and the time
 that signoff wrote its report. A missing or garbled input stops it with one line.
@@ -102,6 +104,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gibbon_coil.datasheet")
     parser.add_argument("--run", default="build/signoff/coilpad", help="signoff's run folder")
     parser.add_argument("--limits", default="signoff/coilpad.limits.toml")
+    parser.add_argument("--config", default="signoff/coilpad.toml", help="the configuration, for its own rows")
     parser.add_argument("--cell", default="tgmux2")
     parser.add_argument("--out", default="docs/datasheet.md")
     args = parser.parse_args(argv)
@@ -110,11 +113,13 @@ def main(argv=None):
         table_path = folder / "spec" / "table.md"
         if not table_path.is_file():
             raise DatasheetError(f"{table_path} is missing: run signoff first")
-        limits = Path(args.limits)
-        if not limits.is_file():
-            raise DatasheetError(f"{limits} is missing")
+        spec = []
+        for source in (Path(args.limits), Path(args.config)):
+            if not source.is_file():
+                raise DatasheetError(f"{source} is missing")
+            spec += spec_rows(source.read_text())
         run = run_info(folder, Path.cwd())
-        rows = name_rows(parse_table(table_path.read_text()), spec_rows(limits.read_text()))
+        rows = name_rows(parse_table(table_path.read_text()), spec)
         Path(args.out).write_text(render(args.cell, rows, run["figures"], run))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -25,16 +25,18 @@ def test_rows_are_named_and_split_into_measured_and_not(tmp_path):
     folder = _run_folder(tmp_path, (CASES / "table.md").read_text(),
                          json.dumps({"verdict": "OPEN", "figures": {"tgmux2.area_um2": 1234.5, "other.area_um2": 1}}))
     out = tmp_path / "sheet.md"
-    assert datasheet.main(["--run", str(folder), "--limits", str(CASES / "limits.toml"), "--out", str(out)]) == 0
+    assert datasheet.main(["--run", str(folder), "--limits", str(CASES / "limits.toml"), "--config", str(CASES / "config.toml"), "--out", str(out)]) == 0
     text = out.read_text()
     assert "| mux_ron | <= 120 | 67.5 | ohm | ss_hot | 44 | 67.5 | pass |" in text
     assert "- bandwidth (>= 1 GHz): open" in text
+    assert "| mux_ron_corners | <= 120 | 68.8 | ohm | ss_hot | 44 | 68.8 | met |" in text
     assert "| tgmux2.area_um2 | 1234.5 |" in text and "other.area_um2" not in text
     assert "verdict OPEN" in text
 
 
 @pytest.mark.parametrize("table, report, says", [
     (None, "{}", "table.md is missing"),
+    ((CASES / "table.md").read_text(), json.dumps({"verdict": "OPEN", "figures": {}}), None),
     ("| Row | Limit |\n|---|---|\n", json.dumps({"verdict": "OPEN", "figures": {}}), "header"),
     ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|\n| a | b |\n",
      json.dumps({"verdict": "OPEN", "figures": {}}), "line of 2 cells"),
@@ -45,7 +47,10 @@ def test_rows_are_named_and_split_into_measured_and_not(tmp_path):
 ])
 def test_missing_or_garbled_input_fails(tmp_path, capsys, table, report, says):
     folder = _run_folder(tmp_path, table, report)
-    code = datasheet.main(["--run", str(folder), "--limits", str(CASES / "limits.toml"), "--out", str(tmp_path / "x.md")])
+    code = datasheet.main(["--run", str(folder), "--limits", str(CASES / "limits.toml"), "--config", str(CASES / "config.toml"), "--out", str(tmp_path / "x.md")])
+    if says is None:  # the sound case of this set, so that each refusal below is the input's doing
+        assert code == 0
+        return
     assert code == 1
     assert says in capsys.readouterr().err
     assert not (tmp_path / "x.md").exists()

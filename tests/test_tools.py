@@ -5,6 +5,7 @@ the step's inputs as made (make -o), and runs the step with a PATH that holds
 every tool but the one taken away."""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -26,14 +27,19 @@ CASES = {
 
 
 def _bin_without(tmp_path, missing):
-    """A folder of links to every tool but one, and to what make and bash need."""
+    """A folder of links to every program on PATH but one: several folders hold a klayout, for one."""
     folder = tmp_path / "bin"
     folder.mkdir()
     for tool in TOOLS:
-        if tool != missing:
-            found = shutil.which(tool)
-            assert found, f"{tool} is not on PATH, so this test can't take it away"
-            (folder / tool).symlink_to(found)
+        assert shutil.which(tool), f"{tool} is not on PATH, so this test can't take it away"
+    for place in os.environ["PATH"].split(os.pathsep):
+        if not os.path.isdir(place):
+            continue
+        for entry in os.scandir(place):
+            link = folder / entry.name
+            if entry.name != missing and not link.exists() and os.access(entry.path, os.X_OK) and not entry.is_dir():
+                link.symlink_to(entry.path)
+    assert not (folder / missing).exists()
     return folder
 
 
@@ -46,9 +52,11 @@ def test_missing_tool_stops_make_with_one_line(tmp_path, tool):
         source = ROOT / part
         (shutil.copytree if source.is_dir() else shutil.copy)(source, work / part)
     folder = _bin_without(tmp_path, tool)
-    env = {**os.environ, "PATH": f"{folder}:/usr/bin:/bin", "HOME": str(tmp_path)}
+    # A make that runs these tests (make test) must not pass its own level and flags down.
+    env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    env |= {"PATH": str(folder), "HOME": str(tmp_path)}
     args = ["make", "--no-print-directory", *[f"-o{name}" for name in made], target]
     done = subprocess.run(args, cwd=work, env=env, capture_output=True, text=True, timeout=120)
     assert done.returncode != 0
-    lines = [line for line in done.stderr.splitlines() if not line.startswith("make:")]
+    lines = [line for line in done.stderr.splitlines() if not re.match(r"make(\[\d+\])?: ", line)]
     assert lines == [f"missing tool: {tool} (needed by make {target})"], done.stderr

@@ -80,9 +80,9 @@ C {lab_pin.sym} 520 -180 2 0 {name=l14 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 480 -150 0 0 {name=l15 sig_type=std_logic lab=SEL}
 C {lab_pin.sym} 520 -150 2 0 {name=l16 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -150 0 0 {name=MNI
-W=10
+W=20
 L=0.5
-nf=2
+nf=4
 mult=1
 ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
 pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
@@ -98,9 +98,9 @@ C {lab_pin.sym} 820 -120 2 0 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 -150 0 0 {name=l19 sig_type=std_logic lab=SEL}
 C {lab_pin.sym} 820 -150 2 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -400 0 0 {name=MPI
-W=25
+W=50
 L=0.5
-nf=5
+nf=10
 mult=1
 ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
 pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"

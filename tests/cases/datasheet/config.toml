@@ -1,0 +1,6 @@
+include = "limits.toml"
+[[spec]]
+name = "mux_ron_corners"
+figure = "ron.ron_ohm"
+max = 120.0
+about = "mux_ron at each corner"
