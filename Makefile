@@ -16,7 +16,7 @@ export PDK_ROOT PDK
 # need,TOOL: stop here, in one line, when TOOL is not on PATH.
 need = @command -v $(1) >/dev/null 2>&1 || { echo "missing tool: $(1) (needed by make $@)" >&2; exit 127; }
 
-.PHONY: all netlist devices layout signoff extract test pytest demo venv clean
+.PHONY: all netlist devices layout signoff extract test pytest demo venv datasheet clean
 all: layout
 
 # xschem wants a .xschem folder in HOME; CI's HOME may be empty.
@@ -57,6 +57,10 @@ signoff: netlist layout
 	$(call need,ngspice)
 	$(call need,netgen)
 	signoff run signoff/coilpad.toml
+
+# docs/datasheet.md from the last signoff run (run make signoff first); the file names that run.
+datasheet: venv
+	$(VENV)/bin/python -m gibbon_coil.datasheet --run build/signoff/coilpad --out docs/datasheet.md
 
 clean:
 	rm -rf build

@@ -94,7 +94,7 @@ def run_info(folder, root):
     git = lambda *args: subprocess.run(["git", *args], cwd=root, capture_output=True, text=True).stdout.strip()
     commit = git("rev-parse", "--short=12", "HEAD") or "with no commit"
     # Changes to the datasheet itself do not change a figure.
-    dirty = [line for line in git("status", "--porcelain").splitlines() if not line.endswith("docs/datasheet.md")]
+    dirty = [line for line in git("status", "--porcelain", "--untracked-files=no").splitlines() if not line.endswith("docs/datasheet.md")]
     when = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc)
     return {"commit": commit + " with uncommitted changes" * bool(dirty), "date": when.strftime("%Y-%m-%d %H:%M UTC"),
             "verdict": data["verdict"], "figures": data["figures"]}
