@@ -16,7 +16,7 @@ export PDK_ROOT PDK
 # need,TOOL: stop here, in one line, when TOOL is not on PATH.
 need = @command -v $(1) >/dev/null 2>&1 || { echo "missing tool: $(1) (needed by make $@)" >&2; exit 127; }
 
-.PHONY: all netlist devices layout signoff extract test pytest demo venv datasheet clean
+.PHONY: all netlist devices layout signoff extract test pytest demo venv datasheet probes clean
 all: layout
 
 # xschem wants a .xschem folder in HOME; CI's HOME may be empty.
@@ -61,6 +61,15 @@ signoff: netlist layout
 # docs/datasheet.md from the last signoff run (run make signoff first); the file names that run.
 datasheet: venv
 	$(VENV)/bin/python -m gibbon_coil.datasheet --run build/signoff/coilpad --out docs/datasheet.md
+
+# Short simulations that answered review cases (probes/README.md); not part of signoff.
+probes: build/probes/clamp_trigger.log
+build/probes/clamp_trigger.log: probes/clamp_trigger.sp
+	$(call need,ngspice)
+	@mkdir -p build/probes
+	cd build/probes && ngspice -b ../../probes/clamp_trigger.sp > clamp_trigger.log 2>&1
+	@! grep -qiE '^(error|.*simulation\(s\) aborted)' $@ || { grep -iE '^error' $@ | head -1 >&2; exit 1; }
+	@grep -E '^(v1|v2a|v2b|v3)_(pad|vdd)_peak_v|_iclamp_peak_a|_idn_rev_peak_a' $@
 
 clean:
 	rm -rf build

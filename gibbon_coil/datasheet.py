@@ -12,6 +12,7 @@ that signoff wrote its report. A missing or garbled input stops it with one line
 import argparse
 import datetime
 import json
+import re
 import subprocess
 import sys
 import tomllib
@@ -25,12 +26,12 @@ class DatasheetError(Exception):
 
 
 def spec_rows(limits_text):
-    """[(name, about)] of the specification's rows, in its order."""
+    """[(name, about, figure, stretch)] of the specification's rows, in its order."""
     try:
         rows = tomllib.loads(limits_text).get("spec", [])
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"the limits file is not TOML: {error}") from None
-    return [(row["name"], row.get("about") or row["name"]) for row in rows]
+    return [(row["name"], row.get("about") or row["name"], row["figure"], bool(row.get("stretch"))) for row in rows]
 
 
 def parse_table(text):
@@ -50,16 +51,28 @@ def parse_table(text):
 
 def name_rows(table, spec):
     """Give each table line its row name; a line that matches no row of the specification is an error."""
-    by_about = {about: name for name, about in spec}
+    by_about = {about: (name, figure, stretch) for name, about, figure, stretch in spec}
     named = []
     for line in table:
         if line["Row"] not in by_about:
             raise DatasheetError(f"spec/table.md has a row that the specification does not: {line['Row'][:60]}")
-        named.append({"name": by_about[line["Row"]], **line})
+        name, figure, stretch = by_about[line["Row"]]
+        named.append({"name": name, "bench": figure.split(".")[0], "stretch": stretch, **line})
     return named
 
 
-def render(cell, rows, figures, run):
+def worst_detail(folder, row):
+    """The other figures that the bench printed at the row's worst point (its post.log), as 'name = value' text."""
+    log = folder / "spec" / row["bench"] / re.sub(r"[^\w.+-]", "_", row["Where"]) / "post.log"
+    if not log.is_file():
+        raise DatasheetError(f"{log} is missing: the worst point of {row['name']} has no post.log")
+    pairs = re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text())
+    if not pairs:
+        raise DatasheetError(f"{log} holds no figure")
+    return ", ".join(f"{name} = {float(value):.4g}" for name, value in pairs)
+
+
+def render(cell, rows, figures, run, details):
     measured = [row for row in rows if row["Worst"]]
     unmeasured = [row for row in rows if not row["Worst"]]
     out = [f"# {cell}: datasheet", "",
@@ -75,9 +88,14 @@ def render(cell, rows, figures, run):
     for row in measured:
         out.append("| " + " | ".join([row["name"], row["Limit"], row["Worst"], row["Unit"], row["Where"],
                                       row["Least"], row["Greatest"], row["Status"]]) + " |")
-    out += ["", "## Rows not measured in this run", "",
-            "Their benches or cells are not built yet; each is a row of signoff/pending.", ""]
-    out += [f"- {row['name']} ({row['Limit']} {row['Unit']}): {row['Status']}" for row in unmeasured]
+    out += ["", "What the bench printed at each worst point (a channel or input 0 is A, 1 is B; a level is "
+            "that input's DC level in volts):", ""]
+    out += [f"- {row['name']} at {row['Where']}: {details[row['name']]}" for row in measured]
+    out += ["", "## Rows not measured in this run", ""]
+    for row in unmeasured:
+        why = ("a stretch row: it gates nothing and is not on signoff/pending; its bench is not built yet"
+               if row["stretch"] else "its bench or cell is not built yet; a row of signoff/pending")
+        out.append(f"- {row['name']} ({row['Limit']} {row['Unit']}): {row['Status']}; {why}")
     return "\n".join(out) + "\n"
 
 
@@ -120,7 +138,8 @@ def main(argv=None):
             spec += spec_rows(source.read_text())
         run = run_info(folder, Path.cwd())
         rows = name_rows(parse_table(table_path.read_text()), spec)
-        Path(args.out).write_text(render(args.cell, rows, run["figures"], run))
+        details = {row["name"]: worst_detail(folder, row) for row in rows if row["Worst"]}
+        Path(args.out).write_text(render(args.cell, rows, run["figures"], run, details))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -11,9 +11,11 @@ from gibbon_coil import datasheet
 CASES = Path(__file__).parent / "cases" / "datasheet"
 
 
-def _run_folder(tmp_path, table=None, report=None):
+def _run_folder(tmp_path, table=None, report=None, post="ron_ohm = 68.8\nron_level_v = 2.115\nron_channel = 1\n"):
     folder = tmp_path / "run"
-    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "ron" / "ss_hot").mkdir(parents=True)
+    if post is not None:
+        (folder / "spec" / "ron" / "ss_hot" / "post.log").write_text(post)
     if table is not None:
         (folder / "spec" / "table.md").write_text(table)
     if report is not None:
@@ -27,11 +29,23 @@ def test_rows_are_named_and_split_into_measured_and_not(tmp_path):
     out = tmp_path / "sheet.md"
     assert datasheet.main(["--run", str(folder), "--limits", str(CASES / "limits.toml"), "--config", str(CASES / "config.toml"), "--out", str(out)]) == 0
     text = out.read_text()
-    assert "| mux_ron | <= 120 | 67.5 | ohm | ss_hot | 44 | 67.5 | pass |" in text
+    assert "| mux_ron | <= 120 | 68.8 | ohm | ss_hot | 44 | 68.8 | pass |" in text
     assert "- bandwidth (>= 1 GHz): open" in text
     assert "| mux_ron_corners | <= 120 | 68.8 | ohm | ss_hot | 44 | 68.8 | met |" in text
     assert "| tgmux2.area_um2 | 1234.5 |" in text and "other.area_um2" not in text
     assert "verdict OPEN" in text
+    assert "- mux_ron at ss_hot: ron_ohm = 68.8, ron_level_v = 2.115, ron_channel = 1" in text
+
+
+OK = json.dumps({"verdict": "OPEN", "figures": {}})
+
+
+@pytest.mark.parametrize("post, says", [(None, "post.log is missing"), ("garbled\n", "holds no figure")])
+def test_missing_or_garbled_worst_point_fails(tmp_path, capsys, post, says):
+    folder = _run_folder(tmp_path, (CASES / "table.md").read_text(), OK, post)
+    code = datasheet.main(["--run", str(folder), "--limits", str(CASES / "limits.toml"), "--config", str(CASES / "config.toml"),
+                           "--out", str(tmp_path / "x.md")])
+    assert code == 1 and says in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("table, report, says", [

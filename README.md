@@ -10,7 +10,11 @@ revised). The plan is kept beside the project as "gibbon-coil: architecture".
 What is built today: the mux `tgmux2`, from its xschem schematic through
 Magic's device generators, a KLayout placement and routing, DRC, LVS,
 extraction, and its two benches (`ron`, `iso`) at the nine corners of the
-specification. Everything not built or not met yet is listed, with its reason,
+specification (the configuration adds the row `mux_ron_corners`, the locked
+Ron limit at all nine corners, since the locked row's mismatch samples run at
+the typical corner only). Its figures are in `docs/datasheet.md`, and the
+design review's findings with what covers each in `docs/review.md`.
+Everything not built or not met yet is listed, with its reason,
 in `signoff/pending`; CI prints that list.
 
 ## Set-up: two commands
@@ -48,6 +52,8 @@ is on `signoff/pending` with its reason: the block is not signed off yet.
     make layout    klayout.db, layout/tgmux2.py                build/gds/tgmux2.gds
     make extract   signoff extract                             build/extracted/tgmux2.spice
     make signoff   signoff run signoff/coilpad.toml            build/signoff/coilpad/ (report.json, spec/table.md)
+    make datasheet gibbon_coil/datasheet.py                    docs/datasheet.md, from the last signoff run
+    make probes    ngspice on probes/*.sp                      build/probes/ (short simulations behind review cases)
 
 ## Folders
 

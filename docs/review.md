@@ -15,8 +15,8 @@ issue part that will build it; every such part is also a row of
 | DR6 turn-count fault and LVS's bend allowance | two planted faults (one turn more, one less); a geometry test of l per quarter turn | not built yet (plan:fault:spiral_turn_more, plan:fault:spiral_turn_less) |
 | DR7 halved diode width in the schematic | planted fault caught by the ESD sizing rule | not built yet (plan:fault:diode_half_schematic) |
 | DR8 one cut via of a clamp array | planted fault caught by the via check | not built yet (plan:fault:clamp_via_one) |
-| DR9 HBM row measures junction breakdown | the `hbm` bench, printed with its reason; see also the second review, case 1 below | not built yet (padesd; plan:padesd:clamp_trigger) |
-| DR10 slow and cold as a corner | the `mux_ron` row at all nine corners of the specification, ss_cold among them, on the extracted mux | RON_RUN |
+| DR9 HBM row measures junction breakdown | the `hbm` bench, printed with its reason; the probe clamp_trigger (second review, case 1 below) | not built yet (padesd; plan:padesd:clamp_trigger). The probe, at tt only, bears out the held pad (11.74 V, the down-diode in breakdown), but not the plan's reason: the nfet model has no junction breakdown at all (plan:architecture:breakdown) |
+| DR10 slow and cold as a corner | the row `mux_ron_corners` of signoff/coilpad.toml: the locked `mux_ron` figure and limit at all nine corners (the locked row's 20 mismatch samples run at tt only), ss_cold among them, on the extracted mux | covered: RON_RUN |
 | DR11 self-resonance budget | the sizing reports the self-resonance against 1.5x the worst bandwidth | not built yet (plan:size) |
 
 ## Second review of the plan
@@ -24,4 +24,20 @@ issue part that will build it; every such part is also a row of
 Cases found by reading the plan and the specification, each run as the
 shortest simulation that shows it.
 
-CASE1_TEXT
+**Case 1. The rail clamp triggers only after the devices that it protects have
+broken down.** It holds. Chip unpowered, a positive 2 kV zap from PAD to VSS:
+a grounded-gate clamp never conducts, because the kit's nfet_g5v0d10v5 model
+has no junction breakdown and no snapback, and the down-diode carries the whole
+zap in reverse breakdown (1.24 A, pad 11.74 V, about 14.6 W). The suggested fix,
+the gate to VSS through a resistor, holds the clamp on only for the first 30 ns
+(10 kohm) or 150 ns (with 2 pF from drain to gate) before the down-diode takes
+over again; an RC-triggered clamp (1 us, an inverter, 2000 um at L = 0.5 um)
+carries all of it, with the pad at 6.11 V. Shown by the probe
+`probes/clamp_trigger.sp` (`make probes`; tt, 27 C, one run, its README lists
+what it leaves out). padesd is not built yet; its rule (a triggered clamp, and
+an ESD sizing rule that holds the up-diode drop, the drop of 1.33 A across the
+diode and bus resistance and the clamp's voltage under 9 V and below every
+breakdown on the pad at the worst corner, without the down-diode in reverse)
+stands in the pending row plan:padesd:clamp_trigger. The down-diode's breakdown
+falls to about 9.6 V at fs (from the kit's corner parameters, by hand, not
+simulated), so that rule has little room at that corner.
