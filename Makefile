@@ -13,6 +13,12 @@ CELLS      := tgmux2
 BENCHES    := ron iso
 export PDK_ROOT PDK
 
+# The commit that a signoff run judges, kept beside its run folder (signoff empties that folder),
+# so that the datasheet names the run's commit and not the one it is written on.
+RUN_COMMIT = mkdir -p build/signoff && { git rev-parse --short=12 HEAD 2>/dev/null || echo "with no commit"; } \
+  | sed "$$(git status --porcelain --untracked-files=no 2>/dev/null | grep -qv 'docs/datasheet.md$$' && echo 's/$$/ with uncommitted changes/')" \
+  > build/signoff/coilpad.commit
+
 # need,TOOL: stop here, in one line, when TOOL is not on PATH.
 need = @command -v $(1) >/dev/null 2>&1 || { echo "missing tool: $(1) (needed by make $@)" >&2; exit 127; }
 
@@ -56,6 +62,7 @@ signoff: netlist layout
 	$(call need,signoff)
 	$(call need,ngspice)
 	$(call need,netgen)
+	@$(RUN_COMMIT)
 	signoff run signoff/coilpad.toml
 
 # docs/datasheet.md from the last signoff run (run make signoff first); the file names that run.
@@ -99,6 +106,7 @@ test: venv netlist layout extract
 # The main job on the embedded default: for now, build the cells and sign them off.
 demo: venv netlist layout
 	$(call need,signoff)
+	@$(RUN_COMMIT)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/coilpad.toml
 	@echo; echo "== specification table (build/signoff/coilpad/spec/table.md)"; cat build/signoff/coilpad/spec/table.md
 	@echo; echo "== open items (signoff/pending)"; grep -v '^#' signoff/pending

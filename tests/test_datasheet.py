@@ -11,8 +11,11 @@ from gibbon_coil import datasheet
 CASES = Path(__file__).parent / "cases" / "datasheet"
 
 
-def _run_folder(tmp_path, table=None, report=None, post="ron_ohm = 68.8\nron_level_v = 2.115\nron_channel = 1\n"):
+def _run_folder(tmp_path, table=None, report=None, post="ron_ohm = 68.8\nron_level_v = 2.115\nron_channel = 1\n",
+                commit="0123456789ab\n"):
     folder = tmp_path / "run"
+    if commit is not None:
+        (tmp_path / "run.commit").write_text(commit)
     (folder / "spec" / "ron" / "ss_hot").mkdir(parents=True)
     if post is not None:
         (folder / "spec" / "ron" / "ss_hot" / "post.log").write_text(post)
@@ -33,16 +36,19 @@ def test_rows_are_named_and_split_into_measured_and_not(tmp_path):
     assert "- bandwidth (>= 1 GHz): open" in text
     assert "| mux_ron_corners | <= 120 | 68.8 | ohm | ss_hot | 44 | 68.8 | met |" in text
     assert "| tgmux2.area_um2 | 1234.5 |" in text and "other.area_um2" not in text
-    assert "verdict OPEN" in text
+    assert "verdict OPEN" in text and "on commit 0123456789ab," in text
     assert "- mux_ron at ss_hot: ron_ohm = 68.8, ron_level_v = 2.115, ron_channel = 1" in text
 
 
 OK = json.dumps({"verdict": "OPEN", "figures": {}})
 
 
-@pytest.mark.parametrize("post, says", [(None, "post.log is missing"), ("garbled\n", "holds no figure")])
-def test_missing_or_garbled_worst_point_fails(tmp_path, capsys, post, says):
-    folder = _run_folder(tmp_path, (CASES / "table.md").read_text(), OK, post)
+@pytest.mark.parametrize("post, commit, says", [
+    (None, "0123456789ab\n", "post.log is missing"), ("garbled\n", "0123456789ab\n", "holds no figure"),
+    ("ron_ohm = 1\n", None, "run.commit is missing"), ("ron_ohm = 1\n", "\n", "run.commit is empty"),
+])
+def test_missing_or_garbled_worst_point_or_commit_fails(tmp_path, capsys, post, commit, says):
+    folder = _run_folder(tmp_path, (CASES / "table.md").read_text(), OK, post, commit)
     code = datasheet.main(["--run", str(folder), "--limits", str(CASES / "limits.toml"), "--config", str(CASES / "config.toml"),
                            "--out", str(tmp_path / "x.md")])
     assert code == 1 and says in capsys.readouterr().err

@@ -330,7 +330,7 @@ def divider_db(y_out, y_sel, ron):
 
 
 def test_divider_formula_on_a_pure_capacitance():
-    # 10 fF into OUT only, Ron = 0: |jwC| / |1/RS + jwCL|, worked by hand: 62.8 uS / |20 + 3.14j| mS = 3.10e-3, -50.2 dB.
+    # 10 fF into OUT only, Ron = 0: |jwC| / |1/RS + jwCL|, worked out here: 62.8 uS / |20 + 3.14j| mS = 3.10e-3, -50.2 dB.
     w = 2 * math.pi * FREQ
     y = 1j * w * 10e-15
     by_hand = 20 * math.log10(abs(y) / abs(1 / RS + 1j * w * CL))

@@ -37,7 +37,7 @@ C {lab_pin.sym} 800 -430 0 0 {name=l15 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 800 -370 0 0 {name=l16 sig_type=std_logic lab=0}
 C {sky130_fd_pr/corner.sym} 960 -460 0 0 {name=CORNER only_toplevel=true corner=tt}
 C {code_shown.sym} 60 -280 0 0 {name=CONTROL only_toplevel=true
-value="* vdd comes from signoff; this line is for running by hand.
+value="* vdd comes from signoff; this line serves a run of the deck outside signoff.
 .param vdd=3.3
 .csparam vmid=\{vdd/2\}
 .control

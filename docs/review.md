@@ -39,5 +39,5 @@ an ESD sizing rule that holds the up-diode drop, the drop of 1.33 A across the
 diode and bus resistance and the clamp's voltage under 9 V and below every
 breakdown on the pad at the worst corner, without the down-diode in reverse)
 stands in the pending row plan:padesd:clamp_trigger. The down-diode's breakdown
-falls to about 9.6 V at fs (from the kit's corner parameters, by hand, not
+falls to about 9.6 V at fs (the diode card's bv expression with the kit's fs parameters, not
 simulated), so that rule has little room at that corner.

@@ -53,8 +53,8 @@ Modelling choices that change the numbers:
 | `pfet_g5v0d10v5` (all 49 bins) | diomod = 1 | no breakdown |
 
 No device of the kit models snapback. The diodes' bv follows the corner's
-junction capacitance. Worked out by hand from the corner parameter files
-(not simulated), the down-diode's bv is 9.63 V at fs, 10.19 V at ss,
+junction capacitance. Computed from the card's bv expression and the corner
+parameter files (not simulated), the down-diode's bv is 9.63 V at fs, 10.19 V at ss,
 13.98 V at ff and 15.19 V at sf. The up-diode's is 11.59 V at sf and
 11.90 V at ss.
 
