@@ -16,7 +16,7 @@ issue part that will build it; every such part is also a row of
 | DR7 halved diode width in the schematic | planted fault caught by the ESD sizing rule | not built yet (plan:fault:diode_half_schematic) |
 | DR8 one cut via of a clamp array | planted fault caught by the via check | not built yet (plan:fault:clamp_via_one) |
 | DR9 HBM row measures junction breakdown | the `hbm` bench, printed with its reason; the probe clamp_trigger (second review, case 1 below) | not built yet (padesd; plan:padesd:clamp_trigger). The probe, at tt only, bears out the held pad (11.74 V, the down-diode in breakdown), but not the plan's reason: the nfet model has no junction breakdown at all (plan:architecture:breakdown) |
-| DR10 slow and cold as a corner | the row `mux_ron_corners` of signoff/coilpad.toml: the locked `mux_ron` figure and limit at all nine corners (the locked row's 20 mismatch samples run at tt only), ss_cold among them, on the extracted mux | covered: `signoff run signoff/coilpad.toml` on commit dcf66fb40ac6, 2026-12-25 10:34 UTC: ss_cold 64.3 ohm (channel A at 1.985 V), below ss_hot 68.8 ohm (channel B at 2.115 V), the worst of the nine; limit 120 ohm |
+| DR10 slow and cold as a corner | the row `mux_ron_corners` of signoff/coilpad.toml: the locked `mux_ron` figure and limit at all nine corners (the locked row's 20 mismatch samples run at tt only), ss_cold among them, on the extracted mux | covered: `signoff run signoff/coilpad.toml` on commit df63e5b34ad8, 2026-12-25 10:36 UTC: ss_cold 64.3 ohm (channel A at 1.985 V), below ss_hot 68.8 ohm (channel B at 2.115 V), the worst of the nine; limit 120 ohm |
 | DR11 self-resonance budget | the sizing reports the self-resonance against 1.5x the worst bandwidth | not built yet (plan:size) |
 
 ## Second review of the plan
