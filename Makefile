@@ -1,5 +1,4 @@
-# gibbon-coil: every step of the flow, from the xschem sources to signoff.
-# The tools are the machine's own; a missing one stops make with one line naming it.
+# gibbon-coil flow
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
@@ -16,13 +15,13 @@ export PDK_ROOT PDK
 # The commit that a signoff run judges, kept beside its run folder (signoff empties that folder),
 # so that the datasheet names the run's commit and not the one it is written on.
 RUN_COMMIT = mkdir -p build/signoff && { git rev-parse --short=12 HEAD 2>/dev/null || echo "with no commit"; } \
-  | sed "$$(git status --porcelain --untracked-files=no 2>/dev/null | grep -qv 'docs/datasheet.md$$' && echo 's/$$/ with uncommitted changes/')" \
+  | sed "$$(git status --porcelain --untracked-files=no 2>/dev/null | grep -qv 'doc/datasheet.md$$' && echo 's/$$/ with uncommitted changes/')" \
   > build/signoff/coilpad.commit
 
 # need,TOOL: stop here, in one line, when TOOL is not on PATH.
 need = @command -v $(1) >/dev/null 2>&1 || { echo "missing tool: $(1) (needed by make $@)" >&2; exit 127; }
 
-.PHONY: all netlist devices layout signoff extract test pytest demo venv datasheet probes clean
+.PHONY: all netlist devices layout digest signoff extract test pytest demo venv datasheet probes clean
 all: layout
 
 # xschem wants a .xschem folder in HOME; CI's HOME may be empty.
@@ -52,11 +51,17 @@ build/devices/%.done: build/netlist/%.spice layout/devices.tcl
 	@touch $@
 
 layout: $(CELLS:%=build/gds/%.gds)
-build/gds/%.gds: build/devices/%.done layout/%.py
+build/gds/%.gds: build/devices/%.done layout/%.py layout/common.py
 	$(call need,klayout)
 	@test -x $(PYTHON_EXE) || { echo "missing tool: $(PYTHON_EXE), a Python with the klayout module (needed by make $@)" >&2; exit 127; }
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/$*.py --netlist build/netlist/$*.spice --devices build/devices --out $@
+
+# Rewrite the committed layout digests after a change that is meant to move the layout;
+# a test rebuilds each layout and compares it with its digest.
+digest: layout
+	@mkdir -p tests/cases/layout
+	$(foreach cell,$(CELLS),$(PYTHON_EXE) layout/digest.py build/gds/$(cell).gds > tests/cases/layout/$(cell).digest &&) true
 
 signoff: netlist layout
 	$(call need,signoff)
@@ -65,9 +70,9 @@ signoff: netlist layout
 	@$(RUN_COMMIT)
 	signoff run signoff/coilpad.toml
 
-# docs/datasheet.md from the last signoff run (run make signoff first); the file names that run.
+# doc/datasheet.md from the last signoff run (run make signoff first); the file names that run.
 datasheet: venv
-	$(VENV)/bin/python -m gibbon_coil.datasheet --run build/signoff/coilpad --out docs/datasheet.md
+	$(VENV)/bin/python -m gibbon_coil.datasheet --run build/signoff/coilpad --out doc/datasheet.md
 
 # Short simulations that answered review cases (probes/README.md); not part of signoff.
 probes: build/probes/clamp_trigger.log

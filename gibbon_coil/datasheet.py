@@ -1,14 +1,4 @@
-"""Writes docs/datasheet.md from a signoff run: its spec/table.md and report.json.
-
-    python3 -m gibbon_coil.datasheet [--run build/signoff/coilpad] [--out docs/datasheet.md]
-
-Rows are named from the locked specification and from the configuration's own rows.
-
-The datasheet names the run that made its figures: the commit of the project
-when signoff ran (RUN.commit beside the run folder, written by make signoff and
-marked where the tree had uncommitted changes) and the time that signoff wrote
-its report. A missing or garbled input stops it with one line.
-"""
+"""Datasheet from a signoff run."""
 
 import argparse
 import datetime
@@ -72,7 +62,7 @@ def worst_detail(folder, row):
     return ", ".join(f"{name} = {float(value):.4g}" for name, value in pairs)
 
 
-def render(cell, rows, figures, run, details):
+def render(cell, rows, figures, run, details, layout):
     measured = [row for row in rows if row["Worst"]]
     unmeasured = [row for row in rows if not row["Worst"]]
     out = [f"# {cell}: datasheet", "",
@@ -84,6 +74,8 @@ def render(cell, rows, figures, run, details):
     for name in sorted(figures):
         if name.startswith(cell + "."):
             out.append(f"| {name} | {figures[name]:.5g} |")
+    out += ["", "## Layout", "", layout["text"].strip(), "",
+            f"This section is copied from `{layout['path']}`, which describes what `layout/{cell}.py` draws."]
     out += ["", "## Rows measured", "", "| row | limit | worst | unit | where | least | greatest | status |", "|---" * 8 + "|"]
     for row in measured:
         out.append("| " + " | ".join([row["name"], row["Limit"], row["Worst"], row["Unit"], row["Where"],
@@ -122,13 +114,25 @@ def run_info(folder):
             "verdict": data["verdict"], "figures": data["figures"]}
 
 
+def layout_notes(path):
+    """The cell's floorplan notes, written beside its layout script; missing or empty notes are an error."""
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{path} is missing: the datasheet's layout section comes from it") from None
+    if not text.strip():
+        raise DatasheetError(f"{path} is empty")
+    return {"path": str(path), "text": text}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gibbon_coil.datasheet")
     parser.add_argument("--run", default="build/signoff/coilpad", help="signoff's run folder")
     parser.add_argument("--limits", default="signoff/coilpad.limits.toml")
     parser.add_argument("--config", default="signoff/coilpad.toml", help="the configuration, for its own rows")
     parser.add_argument("--cell", default="tgmux2")
-    parser.add_argument("--out", default="docs/datasheet.md")
+    parser.add_argument("--layout", help="the cell's floorplan notes (default layout/CELL.md)")
+    parser.add_argument("--out", default="doc/datasheet.md")
     args = parser.parse_args(argv)
     try:
         folder = Path(args.run)
@@ -143,7 +147,8 @@ def main(argv=None):
         run = run_info(folder)
         rows = name_rows(parse_table(table_path.read_text()), spec)
         details = {row["name"]: worst_detail(folder, row) for row in rows if row["Worst"]}
-        Path(args.out).write_text(render(args.cell, rows, run["figures"], run, details))
+        layout = layout_notes(Path(args.layout or f"layout/{args.cell}.md"))
+        Path(args.out).write_text(render(args.cell, rows, run["figures"], run, details, layout))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -1,15 +1,6 @@
-"""Figures of the mux benches, read from the data files that their decks write.
+"""Figures of the mux benches."""
 
-    python3 -m gibbon_coil.measure ron|iso [--dir DIR]
-
-DIR defaults to $SIGNOFF_DIR, the run folder where signoff ran the deck. The
-figures are printed as `name = value` for signoff to judge; this module judges
-nothing. Anything it cannot read exits 1 with one line naming the file and the
-problem: there is never a default figure.
-
-Standard library only: signoff runs it with whatever python3 is on PATH.
-"""
-
+# Use the standard library only: signoff runs the post with whatever python3 is on PATH.
 import argparse
 import math
 import os

@@ -1,18 +1,4 @@
-# Draw every MOSFET of one cell with the kit's own Magic generators and write
-# one GDS per device, sizes read from the cell's xschem netlist.
-#
-# Run in batch (see the Makefile rule build/devices/%.done):
-#   CELL=tgmux2 NETLIST=build/netlist/tgmux2.spice OUTDIR=build/devices \
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl
-#
-# Writes OUTDIR/CELL_INST.gds (top cell CELL_INST) for each device and
-# OUTDIR/CELL.json, the parameters each was drawn with, which the placement
-# script checks against the netlist.
-#
-# Every device is drawn the same way up: poly contacts on the top side only
-# (the placement mirrors a device whose gates must face down), a guard ring
-# with mcon and met1 on all four sides (rails and bridges land on any side),
-# mcon and met1 on every source and drain stripe.
+# Devices of one cell from the kit's Magic generators
 
 # Generators the layout knows how to route; anything else is refused by name.
 set known_models {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5}
@@ -117,6 +103,8 @@ if {[llength $devices] == 0} {
     fail "$netlist: no MOSFET instance found"
 }
 
+# Write CELL_INST.gds a device, and CELL.json with the sizes that each was
+# drawn at, which the placement script holds against the netlist.
 file mkdir $outdir
 set json "{\n  \"cell\": \"$cell\",\n  \"netlist\": \"$netlist\",\n  \"devices\": \["
 set sep ""

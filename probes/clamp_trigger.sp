@@ -1,8 +1,4 @@
-* clamp_trigger: positive 2 kV HBM zap from PAD to VSS, chip unpowered, tt 27 C.
-* Four copies of the pad's ESD network in one run, differing only in how the
-* rail clamp's gate is driven: v1 grounded gate, v2a gate to VSS through Rg,
-* v2b the same with a drain-gate capacitor, v3 RC-triggered with an inverter.
-* Each copy has its own HBM source; they share only VSS (node 0).
+* clamp_trigger: positive HBM zap from PAD to VSS
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 

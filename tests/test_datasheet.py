@@ -1,4 +1,4 @@
-"""The datasheet generator: its table parser and its refusals."""
+"""Datasheet generator."""
 
 import json
 import shutil
@@ -9,6 +9,11 @@ import pytest
 from gibbon_coil import datasheet
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
+
+
+def _args(folder, out, layout=CASES / "layout.md"):
+    return ["--run", str(folder), "--limits", str(CASES / "limits.toml"), "--config", str(CASES / "config.toml"),
+            "--layout", str(layout), "--out", str(out)]
 
 
 def _run_folder(tmp_path, table=None, report=None, post="ron_ohm = 68.8\nron_level_v = 2.115\nron_channel = 1\n",
@@ -30,7 +35,7 @@ def test_rows_are_named_and_split_into_measured_and_not(tmp_path):
     folder = _run_folder(tmp_path, (CASES / "table.md").read_text(),
                          json.dumps({"verdict": "OPEN", "figures": {"tgmux2.area_um2": 1234.5, "other.area_um2": 1}}))
     out = tmp_path / "sheet.md"
-    assert datasheet.main(["--run", str(folder), "--limits", str(CASES / "limits.toml"), "--config", str(CASES / "config.toml"), "--out", str(out)]) == 0
+    assert datasheet.main(_args(folder, out)) == 0
     text = out.read_text()
     assert "| mux_ron | <= 120 | 68.8 | ohm | ss_hot | 44 | 68.8 | pass |" in text
     assert "- bandwidth (>= 1 GHz): open" in text
@@ -38,6 +43,7 @@ def test_rows_are_named_and_split_into_measured_and_not(tmp_path):
     assert "| tgmux2.area_um2 | 1234.5 |" in text and "other.area_um2" not in text
     assert "verdict OPEN" in text and "on commit 0123456789ab," in text
     assert "- mux_ron at ss_hot: ron_ohm = 68.8, ron_level_v = 2.115, ron_channel = 1" in text
+    assert "## Layout\n\nThe mux sits in two rows." in text
 
 
 OK = json.dumps({"verdict": "OPEN", "figures": {}})
@@ -49,8 +55,7 @@ OK = json.dumps({"verdict": "OPEN", "figures": {}})
 ])
 def test_missing_or_garbled_worst_point_or_commit_fails(tmp_path, capsys, post, commit, says):
     folder = _run_folder(tmp_path, (CASES / "table.md").read_text(), OK, post, commit)
-    code = datasheet.main(["--run", str(folder), "--limits", str(CASES / "limits.toml"), "--config", str(CASES / "config.toml"),
-                           "--out", str(tmp_path / "x.md")])
+    code = datasheet.main(_args(folder, tmp_path / "x.md"))
     assert code == 1 and says in capsys.readouterr().err
 
 
@@ -67,10 +72,21 @@ def test_missing_or_garbled_worst_point_or_commit_fails(tmp_path, capsys, post, 
 ])
 def test_missing_or_garbled_input_fails(tmp_path, capsys, table, report, says):
     folder = _run_folder(tmp_path, table, report)
-    code = datasheet.main(["--run", str(folder), "--limits", str(CASES / "limits.toml"), "--config", str(CASES / "config.toml"), "--out", str(tmp_path / "x.md")])
+    code = datasheet.main(_args(folder, tmp_path / "x.md"))
     if says is None:  # the sound case of this set, so that each refusal below is the input's doing
         assert code == 0
         return
     assert code == 1
+    assert says in capsys.readouterr().err
+    assert not (tmp_path / "x.md").exists()
+
+
+@pytest.mark.parametrize("text, says", [(None, "layout.md is missing"), ("\n  \n", "layout.md is empty")])
+def test_missing_or_empty_layout_notes_fail(tmp_path, capsys, text, says):
+    folder = _run_folder(tmp_path, (CASES / "table.md").read_text(), OK)
+    notes = tmp_path / "layout.md"
+    if text is not None:
+        notes.write_text(text)
+    assert datasheet.main(_args(folder, tmp_path / "x.md", notes)) == 1
     assert says in capsys.readouterr().err
     assert not (tmp_path / "x.md").exists()

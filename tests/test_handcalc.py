@@ -1,13 +1,4 @@
-"""Two hand calculations of tgmux2, each held against ngspice on the extracted cell at tt.
-
-(a) Ron at mid-rail against the square law with the kit's model-card parameters.
-(b) The bench's worst off isolation against a divider: the off channel's coupling into
-    0.5 pF and (50 ohm + Ron).
-
-Both read build/extracted/tgmux2.spice (signoff extract signoff/coilpad.toml tgmux2) and
-fail, not skip, while it is missing. ngspice runs one thread, in a tmp_path, with the kit's
-tt models from combined/sky130.lib.spice.
-"""
+"""Hand calculations of tgmux2 against ngspice."""
 
 import cmath
 import math

@@ -1,4 +1,4 @@
-"""The mux benches' post script: its worst picks, the figures it prints, and its refusals."""
+"""Mux bench post script."""
 
 import math
 import subprocess

@@ -1,8 +1,4 @@
-"""A missing tool stops make with one line that names it.
-
-Each case copies the Makefile and the sources into a temporary folder, marks
-the step's inputs as made (make -o), and runs the step with a PATH that holds
-every tool but the one taken away."""
+"""A missing tool stops make."""
 
 import os
 import re

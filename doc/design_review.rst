@@ -1,0 +1,181 @@
+Design review
+=============
+
+This table follows every finding of "gibbon-coil: design review of the plan"
+to the test or run that covers it in this project. A finding that nothing
+covers yet says "not covered yet" and names its row on ``signoff/pending``,
+where CI prints it. The review gives no severity for DR1 to DR11; theirs are
+this project's reading of each failing case. The second review's case 1 is
+the same case as DR12 and is folded into it.
+
+``tests/test_design_review.py`` reads this table with docutils and holds
+every row that is not covered yet to a row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Finding
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - DR1: the bandwidth gain collapses at the ends of the pad's input range
+     - high
+     - Bandwidth, gain and S11 are the worst over at least five pad DC levels
+       from 0 to 3.3 V with VT at the level, in the ``rf`` bench and the sizing.
+     - Not covered yet: ``plan:bench:rf``, ``plan:size``,
+       ``coilpad:spec:bandwidth_gain``.
+   * - DR2: the bandwidth gain collapses over corners
+     - high
+     - The sizing scores every corner with the spiral's own resistance at
+       that corner and temperature, and keeps the best worst case.
+     - Not covered yet: ``plan:size``, ``coilpad:spec:bandwidth_gain``.
+   * - DR3: the plan's met5 sheet resistance range was wrong
+     - medium
+     - The stack constants take met5's sheet resistance and temperature
+       coefficient from the kit's files (0.0176 to 0.0446 ohm/sq over the
+       corners).
+     - Not covered yet: ``plan:pimodel``, which brings the stack constants.
+   * - DR4: the sizing could not start in CI, and ``[[rebuilt]]`` could not settle
+     - high
+     - The sizing reads only the extractions of ``padesd`` and ``tgmux2``,
+       snaps to a grid, and ``[[rebuilt]]`` holds ``design/spiral.toml``
+       equal to its output.
+     - Not covered yet: ``plan:size``. The extraction of ``tgmux2`` is built
+       by ``make extract``.
+   * - DR5: the S11 budget left out the load behind the spiral and the termination's switch
+     - high
+     - S11 is held with the whole pad admittance. RT returns through MT to the
+       port VT, so both carry signal current only, and MT is a transmission
+       gate.
+     - Not covered yet: ``plan:cell:padesd``, ``coilpad:spec:s11``.
+   * - DR6: a turn-count fault could pass LVS's bend allowance
+     - high
+     - The spiral's instance never carries ``b``. Two planted faults (one
+       turn more, one less) and a geometry test that a quarter turn moves
+       ``l`` by more than 2%.
+     - Not covered yet: ``plan:fault:spiral_turn_more``,
+       ``plan:fault:spiral_turn_less``.
+   * - DR7: a halved diode width in the schematic escapes every gate
+     - medium
+     - Two planted faults: the layout patch, caught by LVS, and the schematic
+       patch, caught by the ESD sizing rule.
+     - Not covered yet: ``plan:fault:diode_half_layout``,
+       ``plan:fault:diode_half_schematic``.
+   * - DR8: one cut via of a clamp's array is invisible to LVS
+     - medium
+     - Two planted faults: the drain's whole via stack, caught by LVS, and
+       one via of an array, caught by the via check.
+     - Not covered yet: ``plan:fault:clamp_via_stack``,
+       ``plan:fault:clamp_via_one``. The same weakness on ``tgmux2`` is
+       ``plan:tgmux2:via_cut``.
+   * - DR9: the HBM stretch row measures junction breakdown, not the clamp
+     - medium
+     - The ``hbm`` bench prints the pad's peak with its reason, and the peak
+       at the mux input. The ESD sizing rule states the sizes.
+     - Not covered yet: ``plan:bench:hbm``.
+   * - DR10: slow and cold was not a corner of the specification
+     - medium
+     - Nine corners, so that no corner's worst is assumed.
+     - The row ``mux_ron_corners`` of ``signoff/coilpad.toml`` judges the
+       locked Ron figure and limit at all nine corners on the extracted mux.
+       ``signoff run signoff/coilpad.toml`` on commit df63e5b34ad8:
+       ss_cold 64.3 ohm, below ss_hot 68.8 ohm, the worst of the nine.
+   * - DR11: the plan's self-resonance budget could not be met
+     - low
+     - The budget is 1.5x the worst bandwidth, a plan budget and not a limit,
+       and the sizing reports it.
+     - Not covered yet: ``plan:size``.
+   * - DR12: the grounded-gate clamp never conducts in the kit's models (second review, case 1)
+     - high
+     - An RC-triggered clamp of about 1 us drives the wide nfet through one
+       inverter. This departs from the grounded-gate clamp that the first
+       description named.
+     - Not covered yet: ``plan:padesd:clamp_trigger``. The case is shown by
+       the probe ``clamp_trigger`` (``make probes``, tt, run on commit
+       40e3a0a with its figures unchanged): grounded gate, pad 11.74 V and
+       1.24 A in the down-diode's breakdown; RC-triggered, pad 6.11 V.
+   * - DR13: the plan said the nfet card breaks down near 12.6 V
+     - medium
+     - The plan now says what the cards hold. The ESD sizing rule keeps the
+       clamp path under the down-diode's breakdown at its worst corner and
+       under 9 V.
+     - Not covered yet: ``plan:padesd:clamp_trigger``, for the ESD sizing
+       rule. The cards' missing breakdown is read from the kit's model files
+       in the probe's notes (``probes/README.md``).
+   * - DR14: with a series spiral, S11 and the gain cannot hold together
+     - high
+     - The spiral moves into the termination branch (PAD, spiral, RT, MT,
+       VT). A topology study on extracted netlists confirms the placement and
+       scores the series placements beside it.
+     - Not covered yet: ``plan:topology``.
+   * - DR15: the sizing chose L before the shape that sets its resistance
+     - high
+     - The sizing sweeps shapes, each with its own pi model and resistance,
+       ranks by worst gain and breaks ties by area. A test ranks two shapes
+       of equal L in both orders.
+     - Not covered yet: ``plan:size``.
+   * - DR16: the RC-triggered clamp conducts during a fast power-up
+     - medium
+     - A ``powerup`` bench ramps VDD and prints the clamp's peak current and
+       on-time. The datasheet states the shortest safe rise time.
+     - Not covered yet: ``plan:bench:powerup``, ``plan:spec:settle_ratio``.
+   * - DR17: an S11 shortfall that no L can mend stopped the sizing and CI
+     - medium
+     - The sizing writes the best candidate by a stated rule, marks the unmet
+       rows and exits zero. Tests at 97 ohm and 95 ohm.
+     - Not covered yet: ``plan:size``.
+   * - DR18: the ``rf`` bench's gain was a different figure from the row
+     - medium
+     - One formula for the bench and the sizing: per corner, the lowest
+       bandwidth with the spiral over the lowest without it. A test with the
+       two minima at different levels, in both orders.
+     - Not covered yet: ``plan:bench:rf``.
+   * - DR19: the termination's 26 to 96 ohm window holds only at low frequency
+     - medium
+     - The window is derived per level and corner from the whole pad
+       admittance at 1 GHz, and RT and MT are sized inside it.
+     - Not covered yet: ``plan:topology``, ``plan:cell:padesd``.
+   * - DR20: the sizing could not see RTO or its switch
+     - high
+     - Where the topology study chooses a split, RTO and its switch form the
+       cell ``termout``, extracted beside ``padesd`` and ``tgmux2``.
+     - Not covered yet: ``plan:topology``, which decides whether a split is
+       built.
+   * - DR21: the termination window left out the RTO branch
+     - medium
+     - For a split, the window is derived with RTO, its switch and Ron in
+       parallel. A test at 31 ohm with a 133 ohm branch must fail.
+     - Not covered yet: ``plan:topology``.
+   * - DR22: the kit's resistor spread is larger than the split's margins
+     - high
+     - Every resistor in the topology study and the sizing carries its
+       corner's sheet resistance and temperature coefficient.
+     - Not covered yet: ``plan:topology``.
+   * - DR23: with a split, the gain from pad to output follows Ron and no bench reported it
+     - medium
+     - The ``rf`` bench prints the gain at 1 MHz at every level and corner,
+       and each level's -3 dB point is taken against its own gain.
+     - Not covered yet: ``plan:bench:rf``.
+   * - DR24: S11 held only with the pad's channel selected
+     - medium
+     - S11 is the worst over both mux states in the ``rf`` bench, the
+       topology study and the sizing. A case at 35 ohm and 6 nH, deselected,
+       is kept as a test.
+     - Not covered yet: ``plan:bench:rf``, ``plan:topology``.
+   * - DR25: the S11 budget still described the series placement
+     - medium
+     - The budget is the admittance of the termination branch through the
+       spiral, the pad and the mux branch, in both mux states. A
+       hand-calculation test of S11 in each state.
+     - Not covered yet: ``plan:topology``.
+   * - DR26: RT was fixed before the sizing picked the spiral whose resistance it absorbs
+     - medium
+     - The topology study fixes the spiral's width and RT together. The
+       sizing varies only the turns, spacing and outer diameter.
+     - Not covered yet: ``plan:topology``, ``plan:size``.
+   * - DR27: with the termination off the spiral buys nothing, and the plan did not say so
+     - low
+     - The datasheet gives the high-impedance bandwidth with and without the
+       spiral at one corner.
+     - Not covered yet: ``plan:bench:rf``.

@@ -2,7 +2,7 @@
 
 A Python sizing tool that puts an on-chip met5 spiral in front of an
 ESD-protected analog input pad on SKY130, and the block that proves it: a bond
-pad with two 5 V ESD diodes and a rail clamp, a switched 50 ohm termination,
+pad with two 5 V ESD diodes and an RC-triggered rail clamp, a switched 50 ohm termination,
 the spiral, and a 2:1 transmission-gate mux (`tgmux2`) feeding 0.5 pF. The
 specification is `signoff/coilpad.limits.toml` (locked; no limit is ever
 revised). The plan is kept beside the project as "gibbon-coil: architecture".
@@ -12,8 +12,9 @@ Magic's device generators, a KLayout placement and routing, DRC, LVS,
 extraction, and its two benches (`ron`, `iso`) at the nine corners of the
 specification (the configuration adds the row `mux_ron_corners`, the locked
 Ron limit at all nine corners, since the locked row's mismatch samples run at
-the typical corner only). Its figures are in `docs/datasheet.md`, and the
-design review's findings with what covers each in `docs/review.md`.
+the typical corner only). Its figures and floorplan are in `doc/datasheet.md`,
+and each finding of the design review, with the test or run that covers it,
+in `doc/design_review.rst`.
 Everything not built or not met yet is listed, with its reason,
 in `signoff/pending`; CI prints that list.
 
@@ -50,16 +51,19 @@ is on `signoff/pending` with its reason: the block is not signed off yet.
     make netlist   xschem -n -s -q -x (the kit's xschemrc)     build/netlist/*.spice, build/benches/*.spice
     make devices   magic -dnull, layout/devices.tcl           build/devices/ (one GDS a device, the kit's generators)
     make layout    klayout.db, layout/tgmux2.py                build/gds/tgmux2.gds
+    make digest    layout/digest.py                            tests/cases/layout/*.digest (only after a change meant to move a layout)
     make extract   signoff extract                             build/extracted/tgmux2.spice
     make signoff   signoff run signoff/coilpad.toml            build/signoff/coilpad/ (report.json, spec/table.md)
-    make datasheet gibbon_coil/datasheet.py                    docs/datasheet.md, from the last signoff run
+    make datasheet gibbon_coil/datasheet.py                    doc/datasheet.md, from the last signoff run and layout/tgmux2.md
     make probes    ngspice on probes/*.sp                      build/probes/ (short simulations behind review cases)
 
 ## Folders
 
-`xschem/` cells, symbols and benches; `layout/` Magic Tcl and KLayout Python;
+`xschem/` cells, symbols and benches; `layout/` Magic Tcl and KLayout Python
+(`common.py` holds the drawing steps that every cell's script shares, and
+`CELL.md` the floorplan notes that the datasheet copies);
 `gibbon_coil/` the Python package; `signoff/` the configuration, the locked
 limits and `pending`; `tests/` with `cases/` (inputs the project writes),
 `fixtures/` (files taken from elsewhere) and `faults/` (planted-bug patches);
-`probes/` short simulations that answered review cases; `docs/` the datasheet
+`probes/` short simulations that answered review cases; `doc/` the datasheet
 and the review table. `build/` is never committed.

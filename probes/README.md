@@ -15,11 +15,12 @@ build/probes/clamp_trigger.log, and make prints the peaks):
 
     make probes
 
-The deck holds four copies of the pad network, each with its own HBM source:
+The deck holds four copies of the pad network, each with its own HBM source.
+They share only VSS (node 0).
 
 | copy | clamp gate |
 |---|---|
-| v1 | on VSS (grounded gate, the plan's clamp) |
+| v1 | on VSS (grounded gate, the clamp that the first description named) |
 | v2a | to VSS through 10 kohm |
 | v2b | to VSS through 10 kohm, plus 2 pF from drain to gate |
 | v3 | RC-triggered: 100 kohm and 10 pF (1 us) from VDD, one inverter (pfet 100 um, nfet 20 um, L = 0.5 um) driving the gate |

@@ -1,0 +1,5 @@
+The mux sits in two rows.
+
+| row | devices |
+|---|---|
+| top | MPA, MPB |
