@@ -79,7 +79,7 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - Nine corners, so that no corner's worst is assumed.
      - The row ``mux_ron_corners`` of ``signoff/coilpad.toml`` judges the
        locked Ron figure and limit at all nine corners on the extracted mux.
-       ``signoff run signoff/coilpad.toml`` on commit df63e5b34ad8:
+       ``signoff run signoff/coilpad.toml`` on commit e5b44f362343:
        ss_cold 64.3 ohm, below ss_hot 68.8 ohm, the worst of the nine.
    * - DR11: the plan's self-resonance budget could not be met
      - low
@@ -93,8 +93,8 @@ every row that is not covered yet to a row of ``signoff/pending``.
        description named.
      - Not covered yet: ``plan:padesd:clamp_trigger``. The case is shown by
        the probe ``clamp_trigger`` (``make probes``, tt, run on commit
-       40e3a0a with its figures unchanged): grounded gate, pad 11.74 V and
-       1.24 A in the down-diode's breakdown; RC-triggered, pad 6.11 V.
+       e5b44f362343): grounded gate, pad 11.74 V and 1.24 A in the
+       down-diode's breakdown; RC-triggered, pad 6.11 V.
    * - DR13: the plan said the nfet card breaks down near 12.6 V
      - medium
      - The plan now says what the cards hold. The ESD sizing rule keeps the
