@@ -33,8 +33,9 @@ every row that is not covered yet to a row of ``signoff/pending``.
    * - DR3: the plan's met5 sheet resistance range was wrong
      - medium
      - The stack constants take met5's sheet resistance and temperature
-       coefficient from the kit's files (0.0176 to 0.0446 ohm/sq over the
-       corners).
+       coefficient from the kit's files. The review puts the range at 0.0176
+       to 0.0446 ohm/sq over the corners, a figure that no run of this project
+       has made yet.
      - Not covered yet: ``plan:pimodel``, which brings the stack constants.
    * - DR4: the sizing could not start in CI, and ``[[rebuilt]]`` could not settle
      - high
