@@ -18,10 +18,18 @@ RUN_COMMIT = mkdir -p build/signoff && { git rev-parse --short=12 HEAD 2>/dev/nu
   | sed "$$(git status --porcelain --untracked-files=no 2>/dev/null | grep -qv 'doc/datasheet.md$$' && echo 's/$$/ with uncommitted changes/')" \
   > build/signoff/coilpad.commit
 
+# The commit that the study document names, with any change outside that document noted.
+STUDY_COMMIT = { git rev-parse --short=12 HEAD 2>/dev/null || echo "with no commit"; } \
+  | sed "$$(git status --porcelain --untracked-files=no 2>/dev/null | grep -qv 'doc/study.md$$' && echo 's/$$/ with uncommitted changes/')"
+
+# The shared copy of the reference paper, read only by make tables.
+REFERENCES ?= ../shared/references
+PAPER      := $(REFERENCES)/methodology-series-inductance-cmos-inductors.txt
+
 # need,TOOL: stop here, in one line, when TOOL is not on PATH.
 need = @command -v $(1) >/dev/null 2>&1 || { echo "missing tool: $(1) (needed by make $@)" >&2; exit 127; }
 
-.PHONY: all netlist devices layout digest signoff extract test pytest demo venv datasheet probes clean
+.PHONY: all netlist devices layout digest signoff extract test pytest demo venv datasheet probes clean study study-doc tables
 all: layout
 
 # xschem wants a .xschem folder in HOME; CI's HOME may be empty.
@@ -74,6 +82,19 @@ signoff: netlist layout
 datasheet: venv
 	$(VENV)/bin/python -m gibbon_coil.datasheet --run build/signoff/coilpad --out doc/datasheet.md
 
+# The inductance-model study on the embedded default, the reference paper's four inductors.
+study: venv
+	$(VENV)/bin/gibbon-coil study --out build/study
+
+# doc/study.md from a fresh study run; the file names the commit it was made from.
+study-doc: venv
+	$(VENV)/bin/gibbon-coil study --out build/study --doc doc/study.md --commit "$$($(STUDY_COMMIT))"
+
+# Rewrite the package's copy of the paper's tables from the shared copy of the paper.
+tables: venv
+	@test -f $(PAPER) || { echo "missing file: $(PAPER) (set REFERENCES)" >&2; exit 1; }
+	$(VENV)/bin/python -m gibbon_coil.paper $(PAPER) --out gibbon_coil/data/paper_tables.toml
+
 # Short simulations that answered review cases (probes/README.md); not part of signoff.
 probes: build/probes/clamp_trigger.log
 build/probes/clamp_trigger.log: probes/clamp_trigger.sp
@@ -108,9 +129,10 @@ test: venv netlist layout extract
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python -m pytest -q
 	$(MAKE) --no-print-directory signoff
 
-# The main job on the embedded default: for now, build the cells and sign them off.
+# The main job on the embedded default: the inductance-model study, then the cells built and signed off.
 demo: venv netlist layout
 	$(call need,signoff)
+	$(VENV)/bin/gibbon-coil study --out build/study
 	@$(RUN_COMMIT)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/coilpad.toml
 	@echo; echo "== specification table (build/signoff/coilpad/spec/table.md)"; cat build/signoff/coilpad/spec/table.md

@@ -1,0 +1,159 @@
+"""Square spiral geometry."""
+
+import math
+from dataclasses import dataclass
+
+# The kit's met5 width and spacing rules (met5.1 and met5.2)
+MET5_MIN_WIDTH = 1.6e-6
+MET5_MIN_SPACE = 1.6e-6
+
+# Quarter turns must be whole to within this, after a float round trip
+QUARTER_TOLERANCE = 1e-9
+
+
+class ShapeError(ValueError):
+    """A spiral that cannot be drawn; str() names the parameter and its value."""
+
+
+def _um(value):
+    return f"{value * 1e6:.6g} um"
+
+
+def check_shape(d_out, n, w, s, d_in):
+    """Raise ShapeError for quantities that no spiral has, naming the first one."""
+    for name, value in (("d_out", d_out), ("n", n), ("w", w), ("s", s)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ShapeError(f"{name} = {value!r} is not a finite number")
+    if n < 1:
+        raise ShapeError(f"n = {n:g} turns is under 1")
+    if w < MET5_MIN_WIDTH:
+        raise ShapeError(f"w = {_um(w)} is under the met5 minimum width of {_um(MET5_MIN_WIDTH)}")
+    if s < MET5_MIN_SPACE:
+        raise ShapeError(f"s = {_um(s)} is under the met5 minimum spacing of {_um(MET5_MIN_SPACE)}")
+    if d_in <= 0:
+        raise ShapeError(f"d_in = {_um(d_in)} is not positive "
+                         f"(d_out = {_um(d_out)}, n = {n:g}, w = {_um(w)}, s = {_um(s)})")
+    if d_in >= d_out:
+        raise ShapeError(f"d_in = {_um(d_in)} is not inside d_out = {_um(d_out)}")
+
+
+@dataclass(frozen=True)
+class Spiral:
+    """A square spiral in SI: outer diameter, turns, track width and spacing.
+
+    The turns may be any number of at least 1 here, because the adjusted shape
+    of a model's factors is an effective one; `square_spiral` is the drawable
+    shape, whose turns are whole quarters.
+    """
+
+    d_out: float
+    n: float
+    w: float
+    s: float
+
+    def __post_init__(self):
+        check_shape(self.d_out, self.n, self.w, self.s, self.d_in)
+
+    @property
+    def d_in(self):
+        return self.d_out - 2 * self.n * self.w - 2 * (self.n - 1) * self.s
+
+    @property
+    def d_avg(self):
+        return (self.d_out + self.d_in) / 2
+
+    @property
+    def rho(self):
+        """Fill ratio (d_out - d_in) / (d_out + d_in)."""
+        return (self.d_out - self.d_in) / (self.d_out + self.d_in)
+
+    @property
+    def pitch(self):
+        return self.w + self.s
+
+
+@dataclass(frozen=True)
+class Segment:
+    """One straight run of a centre line, from (x0, y0) to (x1, y1)."""
+
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+    @property
+    def length(self):
+        return abs(self.x1 - self.x0) + abs(self.y1 - self.y0)
+
+    @property
+    def vertical(self):
+        return self.x0 == self.x1
+
+
+def square_spiral(d_out, n, w, s):
+    """The drawable spiral: `Spiral` with n in whole quarter turns."""
+    quarters = n * 4
+    if not isinstance(n, (int, float)) or not math.isfinite(n) or abs(quarters - round(quarters)) > QUARTER_TOLERANCE:
+        raise ShapeError(f"n = {n!r} turns is not a whole number of quarter turns")
+    return Spiral(d_out, n, w, s)
+
+
+# Run directions of the centre line: up, right, down, left
+DIRECTIONS = ((0, 1), (1, 0), (0, -1), (-1, 0))
+
+
+def centre_line(spiral):
+    """The centre line of a drawable spiral as 4n segments, from the outer end inwards.
+
+    The outer end is the lower left corner of the outer track. The line runs up,
+    right, down and left; the first two runs are the outer track's full length,
+    and every later pair is one pitch shorter than the pair before.
+    """
+    quarters = round(spiral.n * 4)
+    span = spiral.d_out - spiral.w
+    x, y = -span / 2, -span / 2
+    segments = []
+    for index in range(quarters):
+        length = span - max(0, (index - 1) // 2) * spiral.pitch
+        if length <= 0:
+            raise ShapeError(f"n = {spiral.n:g} turns leaves no room for run {index + 1} "
+                             f"(d_in = {_um(spiral.d_in)}, s = {_um(spiral.s)})")
+        dx, dy = DIRECTIONS[index % 4]
+        segments.append(Segment(x, y, x + dx * length, y + dy * length))
+        x, y = segments[-1].x1, segments[-1].y1
+    return segments
+
+
+def centre_length(spiral):
+    """Length of the centre line, outer end to inner end."""
+    return sum(segment.length for segment in centre_line(spiral))
+
+
+@dataclass(frozen=True)
+class Underpass:
+    """The lower-metal bridge from the inner end straight out past the outer edge."""
+
+    length: float
+    crossings: int
+
+
+def underpass(spiral):
+    """The bridge from the inner end, square to the last run and away from the centre.
+
+    Its length runs from the inner end to the spiral's outer edge; crossings
+    counts the tracks that it passes under.
+    """
+    segments = centre_line(spiral)
+    last = segments[-1]
+    x, y = last.x1, last.y1
+    if last.vertical:
+        sense = 1 if x > 0 else -1
+        crossed = [seg for seg in segments[:-1] if seg.vertical and (seg.x0 - x) * sense > 0
+                   and min(seg.y0, seg.y1) <= y <= max(seg.y0, seg.y1)]
+        length = spiral.d_out / 2 - abs(x)
+    else:
+        sense = 1 if y > 0 else -1
+        crossed = [seg for seg in segments[:-1] if not seg.vertical and (seg.y0 - y) * sense > 0
+                   and min(seg.x0, seg.x1) <= x <= max(seg.x0, seg.x1)]
+        length = spiral.d_out / 2 - abs(y)
+    return Underpass(length, len(crossed))

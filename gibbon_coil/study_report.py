@@ -1,0 +1,350 @@
+"""Tables and document of the inductance-model study."""
+
+import csv
+import math
+from dataclasses import dataclass
+
+from gibbon_coil import study
+from gibbon_coil.models import MODELS
+
+NH = study.NH
+
+# Table 4 is printed to 0.01 %; a form within this of every entry reproduces it
+FORM_MATCH_PCT = 0.01
+
+
+@dataclass(frozen=True)
+class Results:
+    tables: object
+    table2: list
+    open_choices: list
+    forms: list
+    fits: dict
+    left_out: list
+
+    @property
+    def converged(self):
+        return all(f.converged for f in self.fits.values()) and all(row.fit.converged for row in self.left_out)
+
+
+def run(tables, progress=print):
+    progress("study: Table 2 recomputed")
+    recomputed = study.table2(tables)
+    progress("study: the open quantities of eqs. (3) and (4)")
+    choices = study.open_choices(tables)
+    progress(f"study: {len(study.all_forms())} forms of applying Table 5 to each model")
+    forms = study.forms_study(tables)
+    progress("study: the fit of each model")
+    fits = study.fits(tables)
+    progress("study: leave-one-out fits")
+    left_out = study.leave_one_out(tables)
+    return Results(tables, recomputed, choices, forms, fits, left_out)
+
+
+def number(value, digits):
+    if value is None:
+        return "-"
+    text = f"{value:.{digits}f}"
+
+    # Drop the sign of a value that rounds to zero
+    return text[1:] if text.startswith("-") and float(text) == 0 else text
+
+
+def markdown(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+# Tables
+
+def table2_rows(results):
+    return [(r.inductor, r.model, number(r.paper / NH, 2), number(r.ours / NH, 4), number(r.deviation_pct, 2),
+             "miss" if r.miss else "yes") for r in results.table2]
+
+
+def open_rows(results):
+    return [(c.inductor, number(c.paper_nh, 4), number(c.jenei_length_um, 1), number(c.centre_length_um, 1),
+             number(c.implied_length_um, 1), number(c.l_j_chosen_nh, 4), number(c.l_j_centre_nh, 4),
+             number(c.l_a_chosen_nh, 4), number(c.l_a_ceiling_nh, 4)) for c in results.open_choices]
+
+
+def closest_forms(results):
+    """The form nearest Table 4 for each model."""
+    out = {}
+    for model in MODELS:
+        table4 = results.tables.table4[model]
+        candidates = [f for f in results.forms if f.model == model]
+        out[model] = min(candidates, key=lambda f: f.gap_pct(table4))
+    return out
+
+
+def chosen_form():
+    return study.Form(("+", "+", "+", "+"), False)
+
+
+def form_rows(results):
+    rows = []
+    closest = closest_forms(results)
+    chosen = {f.model: f for f in results.forms if f.form == chosen_form()}
+    for model in MODELS:
+        table4 = results.tables.table4[model]
+        for label, found in (("nearest", closest[model]), ("the project's", chosen[model])):
+            errors = "impossible: " + found.refused if found.errors_pct is None else \
+                ", ".join(number(e, 2) for e in found.errors_pct)
+            rows.append((model, label, found.form.name, errors, ", ".join(number(t, 2) for t in table4),
+                         number(found.gap_pct(table4), 2)))
+    return rows
+
+
+def fit_rows(results):
+    rows = []
+    by_key = {(r.model, r.inductor): r for r in results.left_out}
+    for model in MODELS:
+        result = results.fits[model]
+        for index, inductor in enumerate(results.tables.inductors):
+            rows.append((model, inductor.number, number(result.errors_pct[index], 2),
+                         number(results.tables.table4[model][index], 2),
+                         number(by_key[(model, inductor.number)].error_pct, 2)))
+    return rows
+
+
+def factor_rows(results):
+    rows = []
+    for model in MODELS:
+        result = results.fits[model]
+        paper = results.tables.table5[model]
+        rows.append((model, *(number(v, 4) for v in result.factors_um), "yes" if result.converged else "no",
+                     result.iterations, ", ".join(result.at_bound) or "none", ", ".join(number(v, 4) for v in paper)))
+    return rows
+
+
+TABLE2_HEADER = ("inductor", "model", "paper nH", "ours nH", "deviation %", "within 0.02 nH")
+OPEN_HEADER = ("inductor", "paper L_J nH", "l_tot chosen um", "centre line um", "l_tot implied um",
+               "L_J chosen nH", "L_J centre line nH", "L_A chosen nH", "L_A to (ceil(n)-1)! nH")
+FORM_HEADER = ("model", "which", "form", "errors %", "Table 4 %", "largest gap %")
+FIT_HEADER = ("model", "inductor", "fitted error %", "Table 4 %", "left-out error %")
+FACTOR_HEADER = ("model", "ds um", "dw um", "dn turns", "ddout um", "converged", "iterations", "on a bound",
+                 "Table 5 (ds, dw, dn, ddout)")
+
+
+# CSV files
+
+def write_csv(results, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "table2.csv", "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(("inductor", "model", "paper_nH", "ours_nH", "deviation_pct"))
+        for r in results.table2:
+            out.writerow((r.inductor, r.model, f"{r.paper / NH:.2f}", f"{r.ours / NH:.6f}", f"{r.deviation_pct:.4f}"))
+    with open(folder / "fit.csv", "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(("model", "inductor", "error_pct", "paper_table4_pct", "loo_error_pct"))
+        by_key = {(r.model, r.inductor): r for r in results.left_out}
+        for model in MODELS:
+            for index, inductor in enumerate(results.tables.inductors):
+                out.writerow((model, inductor.number, f"{results.fits[model].errors_pct[index]:.4f}",
+                              f"{results.tables.table4[model][index]:.2f}",
+                              f"{by_key[(model, inductor.number)].error_pct:.4f}"))
+    with open(folder / "factors.csv", "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(("model", "ds", "dw", "dn", "ddout", "converged"))
+        for model in MODELS:
+            result = results.fits[model]
+            out.writerow((model, *(f"{v:.6f}" for v in result.factors_um), "yes" if result.converged else "no"))
+    with open(folder / "forms.csv", "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(("model", "form", "error1_pct", "error2_pct", "error3_pct", "error4_pct", "gap_pct", "refused"))
+        for found in results.forms:
+            errors = found.errors_pct or (math.nan,) * 4
+            out.writerow((found.model, found.form.name, *(f"{e:.4f}" for e in errors),
+                          f"{found.gap_pct(results.tables.table4[found.model]):.4f}", found.refused))
+
+
+# Findings
+
+def unconverged(results):
+    """One line for each fit that did not converge, with its best error."""
+    lines = []
+    for result in results.fits.values():
+        if not result.converged:
+            lines.append(f"fit of {result.model} did not converge ({result.message}); "
+                         f"best worst error {result.worst_pct:.2f} %")
+    for row in results.left_out:
+        if not row.fit.converged:
+            lines.append(f"fit of {row.model} without inductor {row.inductor} did not converge ({row.fit.message}); "
+                         f"best worst error {row.fit.worst_pct:.2f} %")
+    return lines
+
+
+def largest_deviation(rows):
+    """The recomputed entry furthest from the paper, either way."""
+    return max(rows, key=lambda r: abs(r.ours - r.paper))
+
+
+def worst_left_out_pct(rows, model):
+    return max(abs(r.error_pct) for r in rows if r.model == model)
+
+
+def findings(results):
+    lines = []
+    tables = results.tables
+    for model in MODELS:
+        rows = [r for r in results.table2 if r.model == model]
+        worst = largest_deviation(rows)
+        misses = [str(r.inductor) for r in rows if r.miss]
+        verdict = f"misses inductors {', '.join(misses)} of Table 2" if misses else \
+            "reproduces every inductor of Table 2 within 0.02 nH"
+        lines.append(f"{model} {verdict}. Its largest deviation is "
+                     f"{(worst.ours - worst.paper) / NH:+.4f} nH, at inductor {worst.inductor}.")
+    matches = [f for f in results.forms if f.gap_pct(tables.table4[f.model]) <= FORM_MATCH_PCT]
+    lines.append(f"{len(matches)} of {len(results.forms)} forms of applying Table 5 reproduce Table 4 "
+                 f"within {FORM_MATCH_PCT} %.")
+    for model in MODELS:
+        result = results.fits[model]
+        paper_worst = max(tables.table4[model])
+        loo = worst_left_out_pct(results.left_out, model)
+        state = "converged" if result.converged else "did not converge"
+        lines.append(f"The fit of {model} {state} in {result.iterations} iterations, with a worst error of "
+                     f"{result.worst_pct:.2f} % against Table 4's {paper_worst:.2f} %. "
+                     f"Its worst left-out error is {loo:.2f} %.")
+    return lines
+
+
+def print_results(results, out=print):
+    out("\n== Table 2 recomputed")
+    out(markdown(TABLE2_HEADER, table2_rows(results)))
+    out("\n== Open quantities: Jenei's l_tot and Asgaran's P")
+    out(markdown(OPEN_HEADER, open_rows(results)))
+    out(f"\n== Applying Table 5's factors ({len(study.all_forms())} forms a model)")
+    out(markdown(FORM_HEADER, form_rows(results)))
+    out("\n== Fitted factors beside Table 5")
+    out(markdown(FACTOR_HEADER, factor_rows(results)))
+    out("\n== Fitted and left-out errors beside Table 4")
+    out(markdown(FIT_HEADER, fit_rows(results)))
+    out("\n== Findings")
+    for line in findings(results):
+        out(line)
+
+
+# Document
+
+def bounds_text(results):
+    names = ("ds", "dw", "dn", "ddout")
+    units = ("um", "um", "turns", "um")
+    box = study.fit_bounds(results.tables.inductors)
+    return ", ".join(f"{name} from {low:.3f} to {high:.3f} {unit}" for name, unit, (low, high) in zip(names, units, box))
+
+
+def implied_text(results):
+    rows = [f"{c.implied_length_um:.1f} um for inductor {c.inductor}"
+            for c in results.open_choices if c.implied_length_um is not None]
+    return ", ".join(rows[:-1]) + " and " + rows[-1] if len(rows) > 1 else "".join(rows)
+
+
+def ceiling_shift_text(results):
+    shifts = [abs(c.l_a_ceiling_nh - c.l_a_chosen_nh) / c.l_a_chosen_nh * 100 for c in results.open_choices
+              if c.l_a_ceiling_nh != c.l_a_chosen_nh]
+    return f"{min(shifts):.0f} to {max(shifts):.0f} %" if shifts else "nothing"
+
+
+def doc_text(results, commit):
+    closest = closest_forms(results)
+    table4 = results.tables.table4
+    matches = sum(1 for f in results.forms if f.gap_pct(table4[f.model]) <= FORM_MATCH_PCT)
+    gaps = [found.gap_pct(table4[model]) for model, found in closest.items()]
+    parts = [
+        "# Inductance-model study",
+        "",
+        f"Generated by `gibbon-coil study --doc` (`make study-doc`) from commit {commit}; do not edit.",
+        "The figures below are that run's, on the reference paper's four inductors, which the package",
+        "carries as its embedded default.",
+        "",
+        "## What the study does",
+        "",
+        "You run the study with `gibbon-coil study` (or `make demo`). It takes the four square inductors of",
+        "\"Methodology to improve the model of series inductance in CMOS integrated inductors\" (Table 1),",
+        "computes the four series-inductance models of its section 2 for each, and compares them with the",
+        "paper's Table 2. It then looks for the way of applying the paper's adjustment factors (Table 5) that",
+        "gives its Table 4, fits the four factors of each model to the measured column of Table 2, and fits",
+        "again on three inductors at a time to judge the fourth. It writes `build/study/table2.csv`, `fit.csv`,",
+        "`factors.csv` and `forms.csv`, and prints the tables below. A fit that does not converge is printed",
+        "with its best error, and the command then exits with status 1.",
+        "",
+        "## The models",
+        "",
+        "Every model takes d_in = d_out - 2nw - 2(n-1)s, with n in turns.",
+        "",
+        markdown(("model", "equation", "open in the paper", "the project's reading"), [
+            ("MW, Mohan's modified Wheeler", "(1), K1 = 2.34, K2 = 2.75", "nothing", "as printed"),
+            ("MC, Mohan's current sheet", "(2), c1 to c4 = 1.27, 2.07, 0.18, 0.13", "nothing", "as printed"),
+            ("J, Jenei", "(3)", "the total length l_tot",
+             "l_tot = (4n + 1) d_out - (4n^2 - n)(w + s), Greenhouse's length with its lead; "
+             "the bracket of M+J holds all three terms"),
+            ("A, Asgaran", "(4)", "the product P for a fractional n",
+             "P = 1! 2! ... (N_i - 1)!, with N_i the whole turns"),
+        ]),
+        "",
+        "## Table 2 recomputed",
+        "",
+        "The paper prints Table 2 to 0.01 nH, so a recomputation more than 0.02 nH away is a miss.",
+        "",
+        markdown(TABLE2_HEADER, table2_rows(results)),
+        "",
+        "## The quantities the paper leaves open",
+        "",
+        "The paper's L_J below is its model value to four digits, the measured value times one less its",
+        "Table 3 error. The chosen l_tot gives the paper's L_J of inductor 4, the only one with whole turns,",
+        "and the drawn centre line (`geometry.centre_length`, without a lead) gives none. The paper's values",
+        f"imply l_tot of {implied_text(results)}. The paper does not say how a fractional turn enters l_tot,",
+        "and no reading tried here gives those lengths, so inductors 1 to 3 of L_J stay as listed misses of",
+        "the tests. For Asgaran's P, the chosen product gives the paper's L_A of all four inductors, and the",
+        f"product run to (ceil(n) - 1)! moves the inductors with a fractional n by {ceiling_shift_text(results)}.",
+        "",
+        markdown(OPEN_HEADER, open_rows(results)),
+        "",
+        "## Applying Table 5's factors",
+        "",
+        "The paper does not say how its factors are applied. Each factor is either added to its quantity",
+        "(in um, and in turns for dn) or multiplies it, which gives 16 forms. The paper names no factor for",
+        "d_in, so each form is tried with d_in following the adjusted quantities and with d_in held at its",
+        f"drawn value: {len(study.all_forms())} forms a model. {matches} of the {len(results.forms)} forms reproduce",
+        f"Table 4 within {FORM_MATCH_PCT} %. The table gives, for each model, the form nearest Table 4 (by the",
+        "largest gap to its magnitudes) and the project's form.",
+        "",
+        markdown(FORM_HEADER, form_rows(results)),
+        "",
+        "The project adds each factor to its quantity and lets d_in follow (`models.adjust`). The paper calls",
+        "the factors variations of the physical dimensions that manufacturing brings, which are offsets, and",
+        "says they are added to the models. Zero factors give the unadjusted model, which is the fit's start,",
+        "and Table 5's negative ds of Asgaran is a shape only when added. Note that Table 5 added this way",
+        f"leaves MW and J no shape for inductor 1, and that the nearest form misses Table 4 by "
+        f"{min(gaps):.1f} to {max(gaps):.1f} points.",
+        "",
+        "## The fit",
+        "",
+        "Each model's four factors are fitted by `scipy.optimize.minimize` with L-BFGS-B from the fixed start",
+        "(0, 0, 0, 0), the unadjusted model, to the least sum of squares of the paper's relative errors",
+        "(L_se - L_sm) / L_se. It stops at a relative cost change of "
+        f"{study.FIT_OPTIONS['ftol']:g} or a projected gradient of {study.FIT_OPTIONS['gtol']:g},",
+        f"within {study.FIT_OPTIONS['maxiter']} iterations, and the gradient is SciPy's finite difference.",
+        f"The bounds are {bounds_text(results)}.",
+        "The lower edges keep the width and spacing at the met5 minimum of 1.6 um and n at one turn; the",
+        "study checks that the corner of greatest s, w and n and least d_out leaves every inductor a real",
+        "d_in, so every shape in the box is one the geometry accepts.",
+        "",
+        markdown(FACTOR_HEADER, factor_rows(results)),
+        "",
+        markdown(FIT_HEADER, fit_rows(results)),
+        "",
+        "A factor on a bound means the fit wanted a narrower line or spacing than the geometry accepts.",
+        "Four factors can fit four inductors exactly, and MC and A do. With three inductors, the four factors",
+        "are not fixed by the data: many factor sets fit the three exactly, and the left-out error depends on",
+        "where the fit stops among them. Read the left-out column as how far a factor set fitted on other",
+        "inductors can be off on a new one, not as a property of the model alone.",
+        "",
+        "## Findings",
+        "",
+    ]
+    parts += [f"- {line}" for line in findings(results)]
+    return "\n".join(parts) + "\n"

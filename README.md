@@ -7,7 +7,12 @@ the spiral, and a 2:1 transmission-gate mux (`tgmux2`) feeding 0.5 pF. The
 specification is `signoff/coilpad.limits.toml` (locked; no limit is ever
 revised). The plan is kept beside the project as "gibbon-coil: architecture".
 
-What is built today: the mux `tgmux2`, from its xschem schematic through
+What is built today: the inductance-model study (`gibbon-coil study`), which
+computes the four series-inductance models of "Methodology to improve the
+model of series inductance in CMOS integrated inductors" for its four
+inductors, tries the ways of applying its adjustment factors, and fits the
+factors of each model with SciPy; its tables and findings are in
+`doc/study.md`. Then the mux `tgmux2`, from its xschem schematic through
 Magic's device generators, a KLayout placement and routing, DRC, LVS,
 extraction, and its two benches (`ron`, `iso`) at the nine corners of the
 specification (the configuration adds the row `mux_ron_corners`, the locked
@@ -20,11 +25,13 @@ in `signoff/pending`; CI prints that list.
 
 ## Set-up: two commands
 
-    make demo     # builds the netlists and layouts, runs signoff, prints the specification table and the open items
+    make demo     # runs the inductance-model study on the paper's four inductors, builds the netlists and
+                  # layouts, runs signoff, prints the specification table and the open items
     make test     # the whole flow from source, the tests (pytest in a venv), then signoff on what was just built
 
 `make test` is what CI (`.ci/run`) runs. Both create the venv `.venv` that they
-need (Python 3.11 and pytest from PyPI).
+need (Python 3.11, and NumPy, SciPy, pytest and docutils from PyPI, pinned in
+`pyproject.toml`).
 
 ## What the project needs on the machine
 
@@ -37,7 +44,7 @@ need (Python 3.11 and pytest from PyPI).
 | netgen | LVS inside signoff |
 | the SKY130 kit, sky130A under `$PDK_ROOT` | models, generators, rule decks |
 | `signoff` | the project's sign-off |
-| Python 3.11 | the package `gibbon_coil` and its tests |
+| Python 3.11 | the package `gibbon_coil` (NumPy, SciPy) and its tests |
 
 A missing tool stops `make` with one line that names it.
 
@@ -45,6 +52,26 @@ A missing tool stops `make` with one line that names it.
 no checks of its own in its place. Its last line is the verdict, and only
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything failing
 is on `signoff/pending` with its reason: the block is not signed off yet.
+
+## The inductance-model study
+
+    gibbon-coil study [--tables FILE] [--out DIR] [--doc FILE --commit TEXT]
+
+The study reads the paper's Tables 1 to 5 from the package's data file
+`gibbon_coil/data/paper_tables.toml` (or `--tables`), prints its tables and
+writes them as CSV to `build/study/` (`table2.csv`, `fit.csv`, `factors.csv`,
+`forms.csv`). It exits with status 1, and one line naming the fit and its best
+error, when a fit does not converge, and with one line naming the file and row
+when the data file is missing or garbled. `make tables` rewrites the data file
+from the shared copy of the paper (`REFERENCES=...` names its folder), and
+`make study-doc` rewrites `doc/study.md`; both files are generated and say so.
+
+| module | does |
+|---|---|
+| `geometry` | square spiral from d_out, n, w and s: d_in, d_avg, rho, the centre line and the underpass; refuses a shape that can't exist by name |
+| `models` | L_MW, L_MC, L_J and L_A, eqs. (1) to (4) of the paper, in SI; the factors added to their quantities |
+| `paper` | the paper's tables: extracted from its text, written to and read from the data file |
+| `study`, `study_report` | Table 2 recomputed, the forms of applying the factors, the L-BFGS-B fit, leave-one-out; the tables, CSV files and `doc/study.md` |
 
 ## The flow
 
@@ -56,6 +83,9 @@ is on `signoff/pending` with its reason: the block is not signed off yet.
     make signoff   signoff run signoff/coilpad.toml            build/signoff/coilpad/ (report.json, spec/table.md)
     make datasheet gibbon_coil/datasheet.py                    doc/datasheet.md, from the last signoff run and layout/tgmux2.md
     make probes    ngspice on probes/*.sp                      build/probes/ (short simulations behind review cases)
+    make study     gibbon-coil study                           build/study/*.csv
+    make study-doc gibbon-coil study --doc                     doc/study.md
+    make tables    python -m gibbon_coil.paper                 gibbon_coil/data/paper_tables.toml (from the shared copy of the paper)
 
 ## Folders
 
@@ -65,5 +95,5 @@ is on `signoff/pending` with its reason: the block is not signed off yet.
 `gibbon_coil/` the Python package; `signoff/` the configuration, the locked
 limits and `pending`; `tests/` with `cases/` (inputs the project writes),
 `fixtures/` (files taken from elsewhere) and `faults/` (planted-bug patches);
-`probes/` short simulations that answered review cases; `doc/` the datasheet
-and the review table. `build/` is never committed.
+`probes/` short simulations that answered review cases; `doc/` the datasheet,
+the study and the review table. `build/` is never committed.
