@@ -24,12 +24,13 @@ FIT_MARGIN_TURNS = 0.001
 FIT_UPPER = {"ds": 1.0, "dw": 1.0, "dn": 0.25, "ddout": 30.0}
 FIT_LOWER_DDOUT_UM = -5.0
 FIT_START = (0.0, 0.0, 0.0, 0.0)
-FIT_OPTIONS = {"maxiter": 1000, "ftol": 1e-12, "gtol": 1e-9}
+FIT_OPTIONS = {"maxiter": 1000, "ftol": 1e-12, "gtol": 1e-5}
+LEFT_OUT_PENALTY = 0.1
 
 QUANTITIES = ("s", "w", "n", "d_out")
 FACTOR_NAMES = ("ds", "dw", "dn", "ddout")
 
-# A fitted factor this close to an edge of the box (um or turns) is on it
+# A fitted factor this close to an edge of its box, as a share of the box, is on it
 BOUND_TOUCH = 1e-6
 
 
@@ -224,8 +225,8 @@ def factors_of(x):
 
 
 def fit_errors_pct(model, spirals, measured, factors):
-    return np.array([relative_error_pct(value, models.adjusted_inductance(model, spiral, factors))
-                     for spiral, value in zip(spirals, measured)])
+    return [relative_error_pct(value, models.adjusted_inductance(model, spiral, factors))
+            for spiral, value in zip(spirals, measured)]
 
 
 @dataclass(frozen=True)
@@ -243,18 +244,29 @@ class Fit:
         return max(abs(error) for error in self.errors_pct)
 
 
-def fit(model, inductors, measured, bounds):
-    """The four factors by L-BFGS-B from FIT_START, least squares of the relative errors."""
-    spirals = [drawn(inductor) for inductor in inductors]
+def fit(model, inductors, measured, bounds, penalty=0.0):
+    """The four factors by L-BFGS-B from FIT_START, least squares of the relative errors in percent.
 
-    def cost(x):
-        errors = fit_errors_pct(model, spirals, measured, factors_of(x)) / 100
-        return float(errors @ errors)
-    result = minimize(cost, np.array(FIT_START), method="L-BFGS-B", bounds=bounds, options=FIT_OPTIONS)
-    errors = fit_errors_pct(model, spirals, measured, factors_of(result.x))
-    at_bound = tuple(name for name, value, (low, high) in zip(FACTOR_NAMES, result.x, bounds)
-                     if min(value - low, high - value) < BOUND_TOUCH)
-    return Fit(model, tuple(float(v) for v in result.x), tuple(float(e) for e in errors),
+    The optimiser works on each factor scaled to its box, [0, 1], with central
+    differences: forward differences on the factors in um and turns left some
+    fits stalled in their line search, depending on the BLAS kernel. A penalty
+    adds that weight times the sum of squares of each factor over its box
+    width, to pick one factor set where the inductors do not fix all four.
+    """
+    spirals = [drawn(inductor) for inductor in inductors]
+    lows = np.array([low for low, _ in bounds])
+    widths = np.array([high - low for low, high in bounds])
+
+    def cost(unit):
+        x = lows + unit * widths
+        errors = fit_errors_pct(model, spirals, measured, factors_of(x))
+        return sum(error ** 2 for error in errors) + penalty * sum((v / w) ** 2 for v, w in zip(x, widths))
+    start = (np.array(FIT_START) - lows) / widths
+    result = minimize(cost, start, method="L-BFGS-B", jac="3-point", bounds=[(0.0, 1.0)] * 4, options=FIT_OPTIONS)
+    x = lows + result.x * widths
+    errors = fit_errors_pct(model, spirals, measured, factors_of(x))
+    at_bound = tuple(name for name, unit in zip(FACTOR_NAMES, result.x) if min(unit, 1 - unit) < BOUND_TOUCH)
+    return Fit(model, tuple(float(v) for v in x), tuple(float(e) for e in errors),
                bool(result.success), str(result.message), int(result.nit), at_bound)
 
 
@@ -272,13 +284,19 @@ class LeftOut:
 
 
 def leave_one_out(tables):
-    """Each model fitted on three inductors and judged on the fourth, in the full fit's box."""
+    """Each model fitted on three inductors and judged on the fourth, in the full fit's box.
+
+    Three inductors leave a line of factor sets that fit them equally, and
+    without a penalty the fit stops on that line where the last bits of its
+    arithmetic take it.
+    """
     bounds = fit_bounds(tables.inductors)
     rows = []
     for model in MODELS:
         for index, inductor in enumerate(tables.inductors):
             kept = [i for i in range(len(tables.inductors)) if i != index]
-            result = fit(model, [tables.inductors[i] for i in kept], [tables.measured[i] for i in kept], bounds)
+            result = fit(model, [tables.inductors[i] for i in kept], [tables.measured[i] for i in kept], bounds,
+                         LEFT_OUT_PENALTY)
             error = fit_errors_pct(model, [drawn(inductor)], [tables.measured[index]], factors_of(result.factors_um))[0]
             rows.append(LeftOut(model, inductor.number, float(error), result))
     return rows
