@@ -106,8 +106,8 @@ def centre_line(spiral):
     """The centre line of a drawable spiral as 4n segments, from the outer end inwards.
 
     The outer end is the lower left corner of the outer track. The line runs up,
-    right, down and left; the first two runs are the outer track's full length,
-    and every later pair is one pitch shorter than the pair before.
+    right, down and left. The first three runs are the outer track's full length,
+    and each later pair of runs is one pitch shorter than the pair before.
     """
     quarters = round(spiral.n * 4)
     span = spiral.d_out - spiral.w

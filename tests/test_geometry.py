@@ -5,7 +5,7 @@ import math
 import pytest
 
 from gibbon_coil import models
-from gibbon_coil.geometry import ShapeError, Spiral, centre_length, centre_line, square_spiral, underpass
+from gibbon_coil.geometry import ShapeError, Spiral, centre_length, centre_line, check_shape, square_spiral, underpass
 
 UM = 1e-6
 NH = 1e-9
@@ -155,3 +155,17 @@ def test_adjust_adds_each_factor():
 def test_adjust_to_an_impossible_shape_fails():
     with pytest.raises(ShapeError, match="d_in"):
         models.adjust(hand_spiral(), models.Factors(dw=40 * UM))
+
+
+def test_half_turn_with_no_room_for_its_last_run_fails():
+    # 2.5 turns, w = s = 5 um, d_out 42 um: d_in = 42 - 25 - 15 = 2 um, but the
+    # tenth run is 37 - 4 * 10 = -3 um long
+    spiral = square_spiral(42 * UM, 2.5, 5 * UM, 5 * UM)
+    with pytest.raises(ShapeError, match="n = 2.5 turns leaves no room for run 10"):
+        centre_line(spiral)
+
+
+def test_held_d_in_outside_d_out_fails():
+    with pytest.raises(ShapeError, match="d_in = 100 um is not inside d_out = 100 um"):
+        check_shape(100 * UM, 2, 10 * UM, 5 * UM, 100 * UM)
+    check_shape(100 * UM, 2, 10 * UM, 5 * UM, 99.999 * UM)
