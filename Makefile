@@ -22,9 +22,8 @@ RUN_COMMIT = mkdir -p build/signoff && { git rev-parse --short=12 HEAD 2>/dev/nu
 STUDY_COMMIT = { git rev-parse --short=12 HEAD 2>/dev/null || echo "with no commit"; } \
   | sed "$$(git status --porcelain --untracked-files=no 2>/dev/null | grep -qv 'doc/study.md$$' && echo 's/$$/ with uncommitted changes/')"
 
-# The shared copy of the reference paper, read only by make tables.
-REFERENCES ?= ../shared/references
-PAPER      := $(REFERENCES)/methodology-series-inductance-cmos-inductors.txt
+# The folder that holds the copy of the reference paper, given on the command line of make tables.
+PAPER = $(REFERENCES)/methodology-series-inductance-cmos-inductors.txt
 
 # need,TOOL: stop here, in one line, when TOOL is not on PATH.
 need = @command -v $(1) >/dev/null 2>&1 || { echo "missing tool: $(1) (needed by make $@)" >&2; exit 127; }
@@ -90,9 +89,10 @@ study: venv
 study-doc: venv
 	$(VENV)/bin/gibbon-coil study --out build/study --doc doc/study.md --commit "$$($(STUDY_COMMIT))"
 
-# Rewrite the package's copy of the paper's tables from the shared copy of the paper.
+# Rewrite the package's copy of the paper's tables from a copy of the paper.
 tables: venv
-	@test -f $(PAPER) || { echo "missing file: $(PAPER) (set REFERENCES)" >&2; exit 1; }
+	@test -n "$(REFERENCES)" || { echo "make tables needs REFERENCES=FOLDER, the folder of the paper's copy" >&2; exit 1; }
+	@test -f $(PAPER) || { echo "missing file: $(PAPER)" >&2; exit 1; }
 	$(VENV)/bin/python -m gibbon_coil.paper $(PAPER) --out gibbon_coil/data/paper_tables.toml
 
 # Short simulations that answered review cases (probes/README.md); not part of signoff.

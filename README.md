@@ -62,8 +62,9 @@ The study reads the paper's Tables 1 to 5 from the package's data file
 writes them as CSV to `build/study/` (`table2.csv`, `fit.csv`, `factors.csv`,
 `forms.csv`). It exits with status 1, and one line naming the fit and its best
 error, when a fit does not converge, and with one line naming the file and row
-when the data file is missing or garbled. `make tables` rewrites the data file
-from the shared copy of the paper (`REFERENCES=...` names its folder), and
+when the data file is missing or garbled. `make tables REFERENCES=FOLDER`
+rewrites the data file from the copy of the paper in FOLDER (the references
+folder that is kept beside the project), and
 `make study-doc` rewrites `doc/study.md`; both files are generated and say so.
 
 | module | does |
@@ -85,7 +86,7 @@ from the shared copy of the paper (`REFERENCES=...` names its folder), and
     make probes    ngspice on probes/*.sp                      build/probes/ (short simulations behind review cases)
     make study     gibbon-coil study                           build/study/*.csv
     make study-doc gibbon-coil study --doc                     doc/study.md
-    make tables    python -m gibbon_coil.paper                 gibbon_coil/data/paper_tables.toml (from the shared copy of the paper)
+    make tables    python -m gibbon_coil.paper                 gibbon_coil/data/paper_tables.toml (REFERENCES=FOLDER, the paper's folder)
 
 ## Folders
 
