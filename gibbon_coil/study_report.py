@@ -244,6 +244,15 @@ def implied_text(results):
     return ", ".join(rows[:-1]) + " and " + rows[-1] if len(rows) > 1 else "".join(rows)
 
 
+def shapeless_text(results):
+    """Which models the project's form of Table 5 leaves without a shape, and where."""
+    refused = [f"{f.model} no shape for {f.refused.split(':')[0]}" for f in results.forms
+               if f.form == chosen_form() and f.errors_pct is None]
+    if not refused:
+        return "every model a shape for every inductor"
+    return ", ".join(refused[:-1]) + " and " + refused[-1] if len(refused) > 1 else refused[0]
+
+
 def ceiling_shift_text(results):
     shifts = [abs(c.l_a_ceiling_nh - c.l_a_chosen_nh) / c.l_a_chosen_nh * 100 for c in results.open_choices
               if c.l_a_ceiling_nh != c.l_a_chosen_nh]
@@ -321,7 +330,7 @@ def doc_text(results, commit):
         "the factors variations of the physical dimensions that manufacturing brings, which are offsets, and",
         "says they are added to the models. Zero factors give the unadjusted model, which is the fit's start,",
         "and Table 5's negative ds of Asgaran is a shape only when added. Note that Table 5 added this way",
-        f"leaves MW and J no shape for inductor 1, and that the nearest form misses Table 4 by "
+        f"leaves {shapeless_text(results)}, and that the nearest form misses Table 4 by "
         f"{min(gaps):.1f} to {max(gaps):.1f} points.",
         "",
         "## The fit",
