@@ -19,17 +19,24 @@ def _um(value):
     return f"{value * 1e6:.6g} um"
 
 
-def check_shape(d_out, n, w, s, d_in):
-    """Raise ShapeError for quantities that no spiral has, naming the first one."""
+def check_shape(d_out, n, w, s, d_in, rules=True):
+    """Raise ShapeError for quantities that no spiral has, naming the first one.
+
+    With rules, the width and spacing must also meet the met5 minimums; an
+    effective shape (see `Effective`) need only be a real one.
+    """
     for name, value in (("d_out", d_out), ("n", n), ("w", w), ("s", s)):
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ShapeError(f"{name} = {value!r} is not a finite number")
     if n < 1:
         raise ShapeError(f"n = {n:g} turns is under 1")
-    if w < MET5_MIN_WIDTH:
+    if rules and w < MET5_MIN_WIDTH:
         raise ShapeError(f"w = {_um(w)} is under the met5 minimum width of {_um(MET5_MIN_WIDTH)}")
-    if s < MET5_MIN_SPACE:
+    if rules and s < MET5_MIN_SPACE:
         raise ShapeError(f"s = {_um(s)} is under the met5 minimum spacing of {_um(MET5_MIN_SPACE)}")
+    for name, value in (("w", w), ("s", s)):
+        if value <= 0:
+            raise ShapeError(f"{name} = {_um(value)} is not positive")
     if d_in <= 0:
         raise ShapeError(f"d_in = {_um(d_in)} is not positive "
                          f"(d_out = {_um(d_out)}, n = {n:g}, w = {_um(w)}, s = {_um(s)})")
@@ -70,6 +77,19 @@ class Spiral:
     @property
     def pitch(self):
         return self.w + self.s
+
+
+@dataclass(frozen=True)
+class Effective(Spiral):
+    """The shape that a model sees once its adjustment factors are added.
+
+    The factors stand for what manufacturing does to the drawn shape, so the
+    effective width and spacing may fall under the drawing rules; they must
+    still be positive, with at least one turn and an opening inside.
+    """
+
+    def __post_init__(self):
+        check_shape(self.d_out, self.n, self.w, self.s, self.d_in, rules=False)
 
 
 @dataclass(frozen=True)

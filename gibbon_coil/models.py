@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from gibbon_coil.geometry import Spiral
+from gibbon_coil.geometry import Effective
 
 MU0 = 4e-7 * math.pi
 
@@ -118,9 +118,10 @@ class Factors:
 def adjust(spiral, factors):
     """The effective shape: each factor added to its quantity, d_in following.
 
-    A shape that the factors make impossible raises geometry.ShapeError.
+    A shape that the factors make impossible raises geometry.ShapeError; the
+    effective width and spacing may fall under the met5 rules (`Effective`).
     """
-    return Spiral(spiral.d_out + factors.ddout, spiral.n + factors.dn, spiral.w + factors.dw, spiral.s + factors.ds)
+    return Effective(spiral.d_out + factors.ddout, spiral.n + factors.dn, spiral.w + factors.dw, spiral.s + factors.ds)
 
 
 def adjusted_inductance(model, spiral, factors):

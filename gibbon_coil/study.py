@@ -164,7 +164,7 @@ def apply_form(form, inductor, factors):
             values[quantity] = drawn_values[quantity] * factor
     d_out, n, w, s = values["d_out"], values["n"], values["w"], values["s"]
     d_in = drawn(inductor).d_in if form.hold_d_in else d_out - 2 * n * w - 2 * (n - 1) * s
-    check_shape(d_out, n, w, s, d_in)
+    check_shape(d_out, n, w, s, d_in, rules=False)
     return n, d_out, d_in, w, s
 
 

@@ -157,6 +157,19 @@ def test_adjust_to_an_impossible_shape_fails():
         models.adjust(hand_spiral(), models.Factors(dw=40 * UM))
 
 
+def test_effective_shape_may_fall_under_the_met5_rules_but_not_to_nothing():
+    # The factors stand for what manufacturing does to the drawn shape: a
+    # drawn minimum spacing of 1.6 um narrowed by 0.2 um is still a shape
+    narrowed = models.adjust(square_spiral(200 * UM, 2, 1.6 * UM, 1.6 * UM), models.Factors(ds=-0.2 * UM, dw=-0.1 * UM))
+    assert (narrowed.s, narrowed.w) == pytest.approx((1.4 * UM, 1.5 * UM))
+    with pytest.raises(ShapeError, match="s = 0 um is not positive"):
+        models.adjust(hand_spiral(), models.Factors(ds=-5 * UM))
+    with pytest.raises(ShapeError, match="w = -0.001 um is not positive"):
+        models.adjust(hand_spiral(), models.Factors(dw=-10.001 * UM))
+    with pytest.raises(ShapeError, match="n = 0.999 turns is under 1"):
+        models.adjust(hand_spiral(), models.Factors(dn=-1.001))
+
+
 def test_half_turn_with_no_room_for_its_last_run_fails():
     # 2.5 turns, w = s = 5 um, d_out 42 um: d_in = 42 - 25 - 15 = 2 um, but the
     # tenth run is 37 - 4 * 10 = -3 um long
