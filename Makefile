@@ -18,9 +18,12 @@ RUN_COMMIT = mkdir -p build/signoff && { git rev-parse --short=12 HEAD 2>/dev/nu
   | sed "$$(git status --porcelain --untracked-files=no 2>/dev/null | grep -qv 'doc/datasheet.md$$' && echo 's/$$/ with uncommitted changes/')" \
   > build/signoff/coilpad.commit
 
-# The commit that the study document names, with any change outside that document noted.
-STUDY_COMMIT = { git rev-parse --short=12 HEAD 2>/dev/null || echo "with no commit"; } \
-  | sed "$$(git status --porcelain --untracked-files=no 2>/dev/null | grep -qv 'doc/study.md$$' && echo 's/$$/ with uncommitted changes/')"
+# doc_commit,DOC: the commit that a generated document names, with any change outside that document noted.
+doc_commit = { git rev-parse --short=12 HEAD 2>/dev/null || echo "with no commit"; } \
+  | sed "$$(git status --porcelain --untracked-files=no 2>/dev/null | grep -qv '$(1)$$' && echo 's/$$/ with uncommitted changes/')"
+
+# The default spiral of make pi and make demo: about 5 nH, the plan's estimate for the termination spiral
+PI_SPIRAL := --dout 180 --turns 4 --width 8 --space 1.6
 
 # The folder that holds the copy of the reference paper, given on the command line of make tables.
 PAPER = $(REFERENCES)/methodology-series-inductance-cmos-inductors.txt
@@ -28,7 +31,7 @@ PAPER = $(REFERENCES)/methodology-series-inductance-cmos-inductors.txt
 # need,TOOL: stop here, in one line, when TOOL is not on PATH.
 need = @command -v $(1) >/dev/null 2>&1 || { echo "missing tool: $(1) (needed by make $@)" >&2; exit 127; }
 
-.PHONY: all netlist devices layout digest signoff extract test pytest demo venv datasheet probes clean study study-doc tables
+.PHONY: all netlist devices layout digest signoff extract test pytest demo venv datasheet probes clean study study-doc tables pi pi-doc
 all: layout
 
 # xschem wants a .xschem folder in HOME; CI's HOME may be empty.
@@ -87,7 +90,15 @@ study: venv
 
 # doc/study.md from a fresh study run; the file names the commit it was made from.
 study-doc: venv
-	$(VENV)/bin/gibbon-coil study --out build/study --doc doc/study.md --commit "$$($(STUDY_COMMIT))"
+	$(VENV)/bin/gibbon-coil study --out build/study --doc doc/study.md --commit "$$($(call doc_commit,doc/study.md))"
+
+# The pi model of the default spiral at tt: its table, build/pi/spiral_pi.spice, spiral.s2p and q.png.
+pi: venv
+	$(VENV)/bin/gibbon-coil pi $(PI_SPIRAL) --out build/pi
+
+# doc/pimodel.md from a fresh pi model of the default spiral; the file names the commit it was made from.
+pi-doc: venv
+	$(VENV)/bin/gibbon-coil pi $(PI_SPIRAL) --out build/pi --doc doc/pimodel.md --commit "$$($(call doc_commit,doc/pimodel.md))"
 
 # Rewrite the package's copy of the paper's tables from a copy of the paper.
 tables: venv
@@ -129,10 +140,13 @@ test: venv netlist layout extract
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python -m pytest -q
 	$(MAKE) --no-print-directory signoff
 
-# The main job on the embedded default: the inductance-model study, then the cells built and signed off.
+# The main job on the embedded default: the inductance-model study, the pi model of the default spiral,
+# then the cells built and signed off.
 demo: venv netlist layout
 	$(call need,signoff)
 	$(VENV)/bin/gibbon-coil study --out build/study
+	@echo
+	$(VENV)/bin/gibbon-coil pi $(PI_SPIRAL) --out build/pi
 	@$(RUN_COMMIT)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/coilpad.toml
 	@echo; echo "== specification table (build/signoff/coilpad/spec/table.md)"; cat build/signoff/coilpad/spec/table.md

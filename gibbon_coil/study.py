@@ -300,3 +300,34 @@ def leave_one_out(tables):
             error = fit_errors_pct(model, [drawn(inductor)], [tables.measured[index]], factors_of(result.factors_um))[0]
             rows.append(LeftOut(model, inductor.number, float(error), result))
     return rows
+
+
+def worst_left_out_pct(left_out, model):
+    """The largest magnitude of a model's left-out errors; ValueError where the model has none."""
+    errors = [abs(row.error_pct) for row in left_out if row.model == model]
+    if not errors:
+        raise ValueError(f"no left-out fit of model {model!r}")
+    return max(errors)
+
+
+def chosen_model(left_out):
+    """The model whose worst left-out error is least, the first of MODELS on a tie.
+
+    It is the model that the pi model takes for Ls: the left-out error judges a
+    factor set on an inductor that it was not fitted to, which is what applying
+    the factors to a new spiral asks of it.
+    """
+    return min(MODELS, key=lambda model: (worst_left_out_pct(left_out, model), MODELS.index(model)))
+
+
+def factors_for(tables, model=None):
+    """(model, Fit) for Ls: the named model, or the chosen one, fitted on every inductor of the tables."""
+    if model is None:
+        model = chosen_model(leave_one_out(tables))
+    elif model not in MODELS:
+        raise StudyError(f"unknown model {model!r}; the models are {', '.join(MODELS)}")
+    result = fit(model, tables.inductors, tables.measured, fit_bounds(tables.inductors))
+    if not result.converged:
+        raise StudyError(f"the fit of {model} did not converge: {result.message}")
+    return model, result
+

@@ -183,10 +183,6 @@ def largest_deviation(rows):
     return max(rows, key=lambda r: abs(r.ours - r.paper))
 
 
-def worst_left_out_pct(rows, model):
-    return max(abs(r.error_pct) for r in rows if r.model == model)
-
-
 def findings(results):
     lines = []
     tables = results.tables
@@ -205,11 +201,14 @@ def findings(results):
     for model in MODELS:
         result = results.fits[model]
         paper_worst = max(tables.table4[model])
-        loo = worst_left_out_pct(results.left_out, model)
+        loo = study.worst_left_out_pct(results.left_out, model)
         state = "converged" if result.converged else "did not converge"
         lines.append(f"The fit of {model} {state}, with a worst error of "
                      f"{result.worst_pct:.2f} % against Table 4's {paper_worst:.2f} %. "
                      f"Its worst left-out error is {loo:.2f} %.")
+    chosen = study.chosen_model(results.left_out)
+    lines.append(f"The pi model takes {chosen} for Ls, with its fitted factors: its worst left-out error, "
+                 f"{study.worst_left_out_pct(results.left_out, chosen):.2f} %, is the least of the four.")
     return lines
 
 

@@ -225,4 +225,33 @@ def test_worst_left_out_is_the_largest_magnitude_in_either_order(order):
     fit = study.Fit("MW", (0, 0, 0, 0), (0, 0, 0), True, "", 1, ())
     rows = [study.LeftOut("MW", 1, 2.0, fit), study.LeftOut("MW", 2, -5.0, fit),
             study.LeftOut("MC", 3, 9.0, fit)][::order]
-    assert study_report.worst_left_out_pct(rows, "MW") == 5.0
+    assert study.worst_left_out_pct(rows, "MW") == 5.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_chosen_model_has_the_least_worst_left_out_error_in_either_order(order):
+    fit = study.Fit("MW", (0, 0, 0, 0), (0, 0, 0), True, "", 1, ())
+    # MC's worst (3.0) is under A's (3.01) though A's best is the least of all
+    errors = {"MW": (9.0, 1.0), "MC": (-3.0, 2.0), "J": (40.0, 0.1), "A": (0.0, 3.01)}
+    rows = [study.LeftOut(model, index, error, fit) for model, pair in errors.items()
+            for index, error in enumerate(pair)][::order]
+    assert study.chosen_model(rows) == "MC"
+
+
+def test_chosen_model_with_a_model_left_out_fails():
+    fit = study.Fit("MW", (0, 0, 0, 0), (0, 0, 0), True, "", 1, ())
+    rows = [study.LeftOut(model, 1, 1.0, fit) for model in ("MW", "MC", "J")]
+    with pytest.raises(ValueError, match="no left-out fit of model 'A'"):
+        study.chosen_model(rows)
+
+
+def test_study_chooses_mc_for_the_pi_model(results):
+    # The committed study document names MC; a fresh run must agree
+    assert study.chosen_model(results.left_out) == "MC"
+    model, fitted = study.factors_for(results.tables)
+    assert model == "MC" and fitted.factors_um == pytest.approx(results.fits["MC"].factors_um)
+
+
+def test_factors_for_an_unknown_model_fails(tables):
+    with pytest.raises(study.StudyError, match="unknown model 'XX'"):
+        study.factors_for(tables, "XX")

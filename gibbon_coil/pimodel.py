@@ -1,0 +1,256 @@
+"""The lumped pi model of a square met5 spiral with a met4 underpass.
+
+The form is the one of C. P. Yue and S. S. Wong, "Physical modeling of spiral
+inductors on silicon" (section II, the physical model), as the field uses it:
+
+- Ls in series, from one of the reference paper's models with its fitted factors;
+- Rs(f) in series: each metal's DC resistance times (t / delta) / (1 - exp(-t / delta)),
+  with delta the skin depth at f and t the metal's thickness;
+- Cs across the ends: the underpass under each track that it crosses, w by w,
+  by the kit's met5-to-met4 overlap capacitance;
+- at each end, Cox to a node from which Rsi and Csi run to the substrate. Cox
+  is half the spiral's capacitance to substrate, area and fringe (Magic's
+  `defaultareacap` and `defaultperimeter`); Csi = A eps_si / t_si and
+  Rsi = rho_si t_si / A, with A half the spiral's area. End B, where the
+  underpass comes out, also carries the underpass's own capacitance and area.
+
+SI units throughout.
+"""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from gibbon_coil import geometry, models, stack
+from gibbon_coil.models import MU0
+
+Z0 = 50.0
+LOW_FREQUENCY = 1e6  # where the low-frequency L and Q are taken
+TOUCHSTONE_START, TOUCHSTONE_STOP, TOUCHSTONE_POINTS = 1e6, 20e9, 401
+SEARCH_STOP = 200e9  # the self-resonance and peak Q are looked for up to here
+SEARCH_POINTS_PER_DECADE = 1000
+
+
+class PiError(Exception):
+    """The pi model cannot be made; str() is one line."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    res: str
+    cap: str
+    temp: float
+
+
+def spec_corners(path):
+    """The corners of a specification file, by name; PiError names a missing or garbled file."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except OSError:
+        raise PiError(f"missing specification: {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise PiError(f"{path}: not TOML ({error})") from None
+    corners = {}
+    for entry in data.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry.get("res", "typical"), entry.get("cap", "typical"),
+                            float(entry["temp"]))
+        except (KeyError, TypeError, ValueError):
+            raise PiError(f"{path}: a [[corner]] without a name and a temperature: {entry!r}") from None
+        for kind, value in (("res", corner.res), ("cap", corner.cap)):
+            if value not in stack.CORNERS:
+                raise PiError(f"{path}: corner {corner.name} has {kind} = {value!r}, not one of "
+                              f"{', '.join(stack.CORNERS)}")
+        corners[corner.name] = corner
+    if not corners:
+        raise PiError(f"{path}: no [[corner]]")
+    return corners
+
+
+def skin_factor(frequency, resistivity, thickness):
+    """Rs(f) / Rdc = x / (1 - exp(-x)), x = t / delta, delta = sqrt(rho / (pi f mu0)); 1 at DC."""
+    frequency = np.asarray(frequency, dtype=float)
+    x = thickness * np.sqrt(np.pi * frequency * MU0 / resistivity)
+    with np.errstate(invalid="ignore", divide="ignore"):
+        factor = x / -np.expm1(-x)
+    return np.where(x > 0, factor, 1.0)
+
+
+@dataclass(frozen=True)
+class PiModel:
+    """The elements of one spiral at one corner; capacitances, resistances and Ls in SI."""
+
+    spiral: geometry.Spiral
+    corner: Corner
+    model: str
+    factors: models.Factors
+    length: float  # the met5 centre line
+    underpass_length: float
+    crossings: int
+    ls: float
+    ls_unadjusted: float
+    r5_dc: float
+    r4_dc: float
+    rho5: float  # resistivities at the corner's temperature
+    rho4: float
+    t5: float
+    t4: float
+    cs: float
+    cox: tuple  # (end A, end B)
+    csi: tuple
+    rsi: tuple
+
+    @property
+    def r_dc(self):
+        return self.r5_dc + self.r4_dc
+
+    def rs(self, frequency):
+        return (self.r5_dc * skin_factor(frequency, self.rho5, self.t5)
+                + self.r4_dc * skin_factor(frequency, self.rho4, self.t4))
+
+    def shunt(self, end, frequency):
+        """Admittance from end 0 (A) or 1 (B) to the substrate."""
+        omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+        substrate = 1 / self.rsi[end] + 1j * omega * self.csi[end]
+        return 1 / (1 / (1j * omega * self.cox[end]) + 1 / substrate)
+
+    def series(self, frequency):
+        """Admittance between the ends: Ls and Rs(f) with Cs across."""
+        omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+        return 1 / (self.rs(frequency) + 1j * omega * self.ls) + 1j * omega * self.cs
+
+    def y(self, frequency):
+        """Two-port admittance, shape (len(frequency), 2, 2), ports A and B against SUB."""
+        frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+        series = self.series(frequency)
+        matrix = np.empty((len(frequency), 2, 2), dtype=complex)
+        matrix[:, 0, 0] = self.shunt(0, frequency) + series
+        matrix[:, 1, 1] = self.shunt(1, frequency) + series
+        matrix[:, 0, 1] = matrix[:, 1, 0] = -series
+        return matrix
+
+
+def build(spiral, stack_values, corner, model, factors):
+    """The pi model of a drawable spiral at a corner, with Ls from `model` and its adjustment factors."""
+    length = geometry.centre_length(spiral)
+    bridge = geometry.underpass(spiral)
+    try:
+        ls = models.adjusted_inductance(model, spiral, factors)
+    except geometry.ShapeError as error:
+        raise PiError(f"the factors of {model} leave this spiral no effective shape: {error}") from None
+    met5, met4 = stack_values["met5"], stack_values["met4"]
+    w = spiral.w
+    r5 = met5.resistance.resistance(corner.res, corner.temp, length, w)
+    r4 = met4.resistance.resistance(corner.res, corner.temp, bridge.length, w)
+    cs = bridge.crossings * w * w * stack_values.overlap_cap[corner.cap].value
+
+    # Half the track's area and edges to each end; the underpass adds its own to end B
+    half_area = length * w / 2
+    half_edges = length + w
+    bridge_area = bridge.length * w
+    cox_a = met5.area_cap[corner.cap].value * half_area + met5.fringe_cap[corner.cap].value * half_edges
+    cox_b = cox_a + met4.area_cap[corner.cap].value * bridge_area + met4.fringe_cap[corner.cap].value * 2 * bridge.length
+    areas = (half_area, half_area + bridge_area)
+    eps_si = stack.STATED["eps_si"].value * stack.EPS0
+    rho_si, t_si = stack.STATED["rho_si"].value, stack.STATED["t_si"].value
+    return PiModel(
+        spiral, corner, model, factors, length, bridge.length, bridge.crossings, ls,
+        models.inductance(model, spiral), r5, r4,
+        met5.resistance.sheet_at(corner.res, corner.temp) * met5.thickness.value,
+        met4.resistance.sheet_at(corner.res, corner.temp) * met4.thickness.value,
+        met5.thickness.value, met4.thickness.value, cs, (cox_a, cox_b),
+        tuple(area * eps_si / t_si for area in areas), tuple(rho_si * t_si / area for area in areas))
+
+
+def network(pi, frequency):
+    """The model as a scikit-rf two-port in Z0 = 50 ohm."""
+    import skrf
+
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=skrf.network.y2s(pi.y(frequency), z0=Z0),
+                        z0=Z0, name="spiral_pi")
+
+
+def one_port(y):
+    """Input impedance at A with B shorted to SUB, from a (.., 2, 2) admittance."""
+    return 1 / y[..., 0, 0]
+
+
+def self_resonance(frequency, y):
+    """The first frequency where Im(Y11) rises through zero (the inductance ends), or None.
+
+    Found on the grid and placed between its two points by linear interpolation;
+    Im(Y11) is smooth there, where the impedance itself has its pole.
+    """
+    imag = y[:, 0, 0].imag
+    crossings = np.nonzero((imag[:-1] < 0) & (imag[1:] >= 0))[0]
+    if len(crossings) == 0:
+        return None
+    i = crossings[0]
+    return float(frequency[i] - imag[i] * (frequency[i + 1] - frequency[i]) / (imag[i + 1] - imag[i]))
+
+
+@dataclass(frozen=True)
+class Figures:
+    l_low: float  # at LOW_FREQUENCY
+    q_low: float
+    q_peak: float
+    f_peak: float
+    srf: float | None  # None above SEARCH_STOP
+
+
+def figures(pi):
+    """Low-frequency L and Q, the peak Q and its frequency, the self-resonance (scikit-rf's network)."""
+    decades = math.log10(SEARCH_STOP / LOW_FREQUENCY)
+    frequency = np.logspace(math.log10(LOW_FREQUENCY), math.log10(SEARCH_STOP),
+                            int(round(decades * SEARCH_POINTS_PER_DECADE)) + 1)
+    y = network(pi, frequency).y
+    z = one_port(y)
+    srf = self_resonance(frequency, y)
+    below = frequency < srf if srf is not None else np.ones_like(frequency, dtype=bool)
+    q = z.imag / z.real
+    peak = int(np.argmax(np.where(below, q, -np.inf)))
+    return Figures(float(z[0].imag / (2 * np.pi * frequency[0])), float(q[0]), float(q[peak]),
+                   float(frequency[peak]), srf)
+
+
+def touchstone_frequencies():
+    return np.linspace(TOUCHSTONE_START, TOUCHSTONE_STOP, TOUCHSTONE_POINTS)
+
+
+# The SPICE subcircuit
+
+def _skin_expression(resistance, resistivity, thickness):
+    """ngspice B-source current of a resistor with the skin factor at the AC frequency `hertz` (0 at DC)."""
+    c = thickness * math.sqrt(math.pi * MU0 / resistivity)
+    x = f"{c:.9e}*sqrt(hertz)"
+    return f"{resistance:.9e} * (hertz < 1 ? 1 : {x} / (1 - exp(-{x})))"
+
+
+def spice_text(pi, name="spiral_pi"):
+    s = pi.spiral
+    lines = [
+        f"* {name}: Yue and Wong's pi model of a square met5 spiral with a met4 underpass",
+        "* Generated by gibbon-coil pi (gibbon_coil/pimodel.py); do not edit.",
+        f"* Spiral: d_out {s.d_out / stack.UM:g} um, {s.n:g} turns, w {s.w / stack.UM:g} um, s {s.s / stack.UM:g} um;"
+        f" centre line {pi.length / stack.UM:.2f} um; underpass {pi.underpass_length / stack.UM:.2f} um"
+        f" under {pi.crossings} tracks.",
+        f"* Ls from {pi.model} with the study's fitted factors. Corner {pi.corner.name}: {pi.corner.temp:g} C,"
+        f" res {pi.corner.res}, cap {pi.corner.cap}.",
+        "* Rs(f): each metal's DC resistance times (t/delta)/(1 - exp(-t/delta)), in B sources that read",
+        "* ngspice's AC frequency (hertz) and give the DC resistance at DC and in transient.",
+        f".subckt {name} A B SUB",
+        f"L1 A n1 {pi.ls:.9e}",
+        f"B1 n1 n2 I = V(n1,n2) / ({_skin_expression(pi.r5_dc, pi.rho5, pi.t5)})",
+        f"B2 n2 B I = V(n2,B) / ({_skin_expression(pi.r4_dc, pi.rho4, pi.t4)})",
+        f"C1 A B {pi.cs:.9e}",
+    ]
+    for index, (end, node) in enumerate((("A", "sa"), ("B", "sb"))):
+        lines += [f"C{2 + 2 * index} {end} {node} {pi.cox[index]:.9e}",
+                  f"C{3 + 2 * index} {node} SUB {pi.csi[index]:.9e}",
+                  f"R{1 + index} {node} SUB {pi.rsi[index]:.9e}"]
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"

@@ -12,7 +12,10 @@ computes the four series-inductance models of "Methodology to improve the
 model of series inductance in CMOS integrated inductors" for its four
 inductors, tries the ways of applying its adjustment factors, and fits the
 factors of each model with SciPy; its tables and findings are in
-`doc/study.md`. Then the mux `tgmux2`, from its xschem schematic through
+`doc/study.md`. The spiral's lumped pi model (`gibbon-coil pi`): Yue and
+Wong's form with Ls from the study's chosen model and the kit's stack read from
+its files, written as a SPICE subcircuit, a Touchstone file and a Q plot; see
+`doc/pimodel.md`. Then the mux `tgmux2`, from its xschem schematic through
 Magic's device generators, a KLayout placement and routing, DRC, LVS,
 extraction, and its two benches (`ron`, `iso`) at the nine corners of the
 specification (the configuration adds the row `mux_ron_corners`, the locked
@@ -25,13 +28,14 @@ in `signoff/pending`; CI prints that list.
 
 ## Set-up: two commands
 
-    make demo     # runs the inductance-model study on the paper's four inductors, builds the netlists and
-                  # layouts, runs signoff, prints the specification table and the open items
+    make demo     # runs the inductance-model study on the paper's four inductors and the pi model of the
+                  # default spiral, builds the netlists and layouts, runs signoff, prints the
+                  # specification table and the open items
     make test     # the whole flow from source, the tests (pytest in a venv), then signoff on what was just built
 
 `make test` is what CI (`.ci/run`) runs. Both create the venv `.venv` that they
-need (Python 3.11, and NumPy, SciPy, pytest and docutils from PyPI, pinned in
-`pyproject.toml`).
+need (Python 3.11, and NumPy, SciPy, scikit-rf, Matplotlib, pytest and
+docutils from PyPI, pinned in `pyproject.toml`).
 
 ## What the project needs on the machine
 
@@ -44,7 +48,7 @@ need (Python 3.11, and NumPy, SciPy, pytest and docutils from PyPI, pinned in
 | netgen | LVS inside signoff |
 | the SKY130 kit, sky130A under `$PDK_ROOT` | models, generators, rule decks |
 | `signoff` | the project's sign-off |
-| Python 3.11 | the package `gibbon_coil` (NumPy, SciPy) and its tests |
+| Python 3.11 | the package `gibbon_coil` (NumPy, SciPy, scikit-rf, Matplotlib) and its tests |
 
 A missing tool stops `make` with one line that names it.
 
@@ -74,6 +78,29 @@ folder that is kept beside the project), and
 | `paper` | the paper's tables: extracted from its text, written to and read from the data file |
 | `study`, `study_report` | Table 2 recomputed, the forms of applying the factors, the L-BFGS-B fit, leave-one-out; the tables, CSV files and `doc/study.md` |
 
+## The pi model
+
+    gibbon-coil pi --dout UM --turns N --width UM --space UM [--corner NAME] [--model NAME] [--out DIR]
+
+It builds the lumped pi model (Ls, Rs(f), Cs, and Cox, Csi, Rsi at each end)
+of a square met5 spiral with a met4 underpass at one corner of the
+specification (default `tt`), prints its elements, the low-frequency L and Q,
+the peak Q and the self-resonance, and writes `build/pi/spiral_pi.spice`
+(subcircuit `spiral_pi` with ports A, B and SUB), `build/pi/spiral.s2p` and
+`build/pi/q.png`. Ls is the study's chosen model with its fitted factors, or
+the model that `--model` names. The kit's stack is read from the files under
+`$PDK_ROOT`, each value with its file and keyword; the substrate's resistivity
+and the permittivities are stated in `gibbon_coil/stack.py` with their sources
+and ranges. A shape that the geometry refuses, a missing or garbled kit file, an
+unknown kit, corner or model stops it with one line and status 1. `make pi`
+runs it on the default spiral (d_out 180 um, 4 turns, w 8 um, s 1.6 um), and
+`make pi-doc` rewrites `doc/pimodel.md`, which is generated and says so.
+
+| module | does |
+|---|---|
+| `stack` | the kit's constants of met5 and met4, each with its source; the stated ones with their ranges |
+| `pimodel`, `pi_report` | the elements, the two-port and its figures; the table, the subcircuit, the Touchstone file, the plot and `doc/pimodel.md` |
+
 ## The flow
 
     make netlist   xschem -n -s -q -x (the kit's xschemrc)     build/netlist/*.spice, build/benches/*.spice
@@ -86,6 +113,8 @@ folder that is kept beside the project), and
     make probes    ngspice on probes/*.sp                      build/probes/ (short simulations behind review cases)
     make study     gibbon-coil study                           build/study/*.csv
     make study-doc gibbon-coil study --doc                     doc/study.md
+    make pi        gibbon-coil pi (the default spiral)        build/pi/spiral_pi.spice, spiral.s2p, q.png
+    make pi-doc    gibbon-coil pi --doc                        doc/pimodel.md
     make tables    python -m gibbon_coil.paper                 gibbon_coil/data/paper_tables.toml (REFERENCES=FOLDER, the paper's folder)
 
 ## Folders
@@ -97,4 +126,4 @@ folder that is kept beside the project), and
 limits and `pending`; `tests/` with `cases/` (inputs the project writes),
 `fixtures/` (files taken from elsewhere) and `faults/` (planted-bug patches);
 `probes/` short simulations that answered review cases; `doc/` the datasheet,
-the study and the review table. `build/` is never committed.
+the study, the pi model and the review table. `build/` is never committed.
