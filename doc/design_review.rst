@@ -32,11 +32,19 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - Not covered yet: ``plan:size``, ``coilpad:spec:bandwidth_gain``.
    * - DR3: the plan's met5 sheet resistance range was wrong
      - medium
-     - The stack constants take met5's sheet resistance and temperature
-       coefficient from the kit's files. The review puts the range at 0.0176
-       to 0.0446 ohm/sq over the corners, a figure that no run of this project
-       has made yet.
-     - Not covered yet: ``plan:pimodel``, which brings the stack constants.
+     - The stack constants take met5's sheet resistance, its temperature
+       coefficients and its width correction from the kit's files
+       (``gibbon_coil/stack.py``). The review's 0.0176 to 0.0446 ohm/sq is
+       the older r+c model set's. The pi model follows the combined set,
+       which the project's simulations include: 0.0168 ohm/sq at ff_cold to
+       0.0427 ohm/sq at ss_hot, since ngspice ignores that set's
+       ``tref = 30`` and takes 27 C.
+     - ``tests/test_stack.py``, run with pytest on commit d629420: the r+c
+       set gives the review's range within 2 % (0.0176 at ff_cold, 0.0446
+       at ss_hot); ngspice's own kit resistors give the stack's DC
+       resistance within 0.5 % at res high and 125 C, res low and -40 C, and
+       typical at 27 C. The model's range held to the review's within 2 % is
+       a listed miss of the tests: 4.7 % and 4.2 % under.
    * - DR4: the sizing could not start in CI, and ``[[rebuilt]]`` could not settle
      - high
      - The sizing reads only the extractions of ``padesd`` and ``tgmux2``,
