@@ -52,13 +52,17 @@ def pi_command(args):
         print(f"gibbon-coil pi: {error}", file=sys.stderr)
         return 1
     print(pi_report.table_text(pi, found, stack_values))
-    written = pi_report.write_outputs(pi, found, args.out)
-    print(f"\npi: wrote {', '.join(str(path) for path in written)}")
-    if args.doc:
-        command = (f"gibbon-coil pi --dout {args.dout:g} --turns {args.turns:g} --width {args.width:g} "
-                   f"--space {args.space:g} --corner {args.corner}")
-        Path(args.doc).write_text(pi_report.doc_text(pi, found, stack_values, corners, args.commit, command))
-        print(f"pi: wrote {args.doc}")
+    try:
+        written = pi_report.write_outputs(pi, found, args.out)
+        print(f"\npi: wrote {', '.join(str(path) for path in written)}")
+        if args.doc:
+            command = (f"gibbon-coil pi --dout {args.dout:g} --turns {args.turns:g} --width {args.width:g} "
+                       f"--space {args.space:g} --corner {args.corner}")
+            Path(args.doc).write_text(pi_report.doc_text(pi, found, stack_values, corners, args.commit, command))
+            print(f"pi: wrote {args.doc}")
+    except OSError as error:
+        print(f"gibbon-coil pi: cannot write: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -149,6 +149,31 @@ def centre_length(spiral):
     return sum(segment.length for segment in centre_line(spiral))
 
 
+def facing_length(spiral):
+    """Length of track edge that faces a neighbouring turn across the spacing, both sides counted.
+
+    A run's long edge faces a neighbour where a parallel run lies one pitch
+    away beside it; the length is the overlap of the two runs' centre lines.
+    """
+    segments = centre_line(spiral)
+    tolerance = spiral.pitch * 1e-9
+    total = 0.0
+    for one in segments:
+        for other in segments:
+            if other is one or other.vertical != one.vertical:
+                continue
+            if one.vertical:
+                offset, spans = one.x0 - other.x0, ((one.y0, one.y1), (other.y0, other.y1))
+            else:
+                offset, spans = one.y0 - other.y0, ((one.x0, one.x1), (other.x0, other.x1))
+            if abs(abs(offset) - spiral.pitch) > tolerance:
+                continue
+            low = max(min(spans[0]), min(spans[1]))
+            high = min(max(spans[0]), max(spans[1]))
+            total += max(0.0, high - low)
+    return total
+
+
 @dataclass(frozen=True)
 class Underpass:
     """The lower-metal bridge from the inner end straight out past the outer edge."""

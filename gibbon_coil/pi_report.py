@@ -1,4 +1,4 @@
-"""The pi model's table, its files (SPICE, Touchstone, plot) and its document."""
+"""Pi model table, files and document."""
 
 from pathlib import Path
 
@@ -48,29 +48,31 @@ def element_rows(pi, stack_values):
     w_eff = pi.spiral.w - 2 * met5.resistance.dw[corner.res].value
     skin = {f: (pimodel.skin_factor(f, pi.rho5, pi.t5), np.sqrt(pi.rho5 / (np.pi * f * pimodel.MU0)))
             for f in (1e9, 10e9)}
+    onto, under = (value.value for value in stack_values.overlap_fringe[corner.cap])
     eps_si = stack.STATED["eps_si"].value
     t_si = stack.STATED["t_si"].value
     rho_si = stack.STATED["rho_si"].value
     return [
         ("Ls", f"{pi.ls / NH:.4f} nH",
-         f"{pi.model} with the study's fitted factors ({factors_text(pi.factors)}); "
-         f"{pi.ls_unadjusted / NH:.4f} nH unadjusted"),
+         f"{pi.model} with the study's fitted factors ({factors_text(pi.factors)}), "
+         f"against {pi.ls_unadjusted / NH:.4f} nH unadjusted"),
         ("Rs at DC", f"{pi.r_dc:.4f} ohm",
-         f"met5 {pi.r5_dc:.4f} ohm: centre line {pi.length / UM:.2f} um at {sheet5:.5f} ohm/sq over "
-         f"w - 2dw = {w_eff / UM:.3f} um; met4 underpass {pi.r4_dc:.4f} ohm: {pi.underpass_length / UM:.2f} um "
-         f"at {sheet4:.5f} ohm/sq"),
+         f"met5 {pi.r5_dc:.4f} ohm, the centre line of {pi.length / UM:.2f} um at {sheet5:.5f} ohm/sq over "
+         f"w - 2dw = {w_eff / UM:.3f} um, and the met4 underpass {pi.r4_dc:.4f} ohm, "
+         f"{pi.underpass_length / UM:.2f} um at {sheet4:.5f} ohm/sq"),
         *[(f"Rs at {f / 1e9:g} GHz", f"{float(pi.rs(f)):.4f} ohm",
-           f"met5 skin depth {depth / UM:.3f} um against its {pi.t5 / UM:.3f} um: met5 x {float(factor):.4f}")
+           f"met5 x {float(factor):.4f}, with a skin depth of {depth / UM:.3f} um in {pi.t5 / UM:.3f} um")
           for f, (factor, depth) in skin.items()],
         ("Cs", f"{pi.cs / FF:.3f} fF",
-         f"{pi.crossings} crossings of the underpass, w x w each, at "
-         f"{stack_values.overlap_cap[corner.cap].value / stack.AF_PER_UM2:g} aF/um^2"),
+         f"{pi.crossings} {'crossing' if pi.crossings == 1 else 'crossings'} of the underpass, w x w each at "
+         f"{stack_values.overlap_cap[corner.cap].value / stack.AF_PER_UM2:g} aF/um^2, with 2 w of each metal's "
+         f"edge at {onto / stack.AF_PER_UM:g} and {under / stack.AF_PER_UM:g} aF/um"),
         ("Cox at A", f"{pi.cox[0] / FF:.3f} fF",
-         f"half the met5 track: {met5.area_cap[corner.cap].value / stack.AF_PER_UM2:g} aF/um^2 of area and "
+         f"half the met5 track at {met5.area_cap[corner.cap].value / stack.AF_PER_UM2:g} aF/um^2 of area and "
          f"{met5.fringe_cap[corner.cap].value / stack.AF_PER_UM:g} aF/um of edge"),
         ("Cox at B", f"{pi.cox[1] / FF:.3f} fF",
-         f"as at A, and the met4 underpass: {met4.area_cap[corner.cap].value / stack.AF_PER_UM2:g} aF/um^2, "
-         f"{met4.fringe_cap[corner.cap].value / stack.AF_PER_UM:g} aF/um"),
+         f"as at A, with the met4 underpass at {met4.area_cap[corner.cap].value / stack.AF_PER_UM2:g} aF/um^2 "
+         f"and {met4.fringe_cap[corner.cap].value / stack.AF_PER_UM:g} aF/um"),
         ("Csi at A, B", f"{pi.csi[0] / FF:.3f}, {pi.csi[1] / FF:.3f} fF",
          f"each end's area x eps_si / t_si, eps_si = {eps_si:g}, t_si = {t_si / UM:g} um (stated)"),
         ("Rsi at A, B", f"{pi.rsi[0]:.1f}, {pi.rsi[1]:.1f} ohm",
@@ -120,11 +122,11 @@ def write_plot(pi, found, path):
     z = pimodel.one_port(pimodel.network(pi, frequency).y)
     figure, left = pyplot.subplots(figsize=(7, 4.2))
     left.semilogx(frequency / 1e9, z.imag / (2 * np.pi * frequency) / NH, color="tab:blue")
-    left.set_xlabel("frequency (GHz)")
-    left.set_ylabel("L = Im(Z11) / omega (nH), port B shorted", color="tab:blue")
+    left.set_xlabel("frequency (GHz); Zin at A with B shorted to SUB")
+    left.set_ylabel("L = Im(Zin) / omega (nH)", color="tab:blue")
     right = left.twinx()
     right.semilogx(frequency / 1e9, z.imag / z.real, color="tab:red")
-    right.set_ylabel("Q = Im(Z11) / Re(Z11)", color="tab:red")
+    right.set_ylabel("Q = Im(Zin) / Re(Zin)", color="tab:red")
     right.axhline(0, color="grey", linewidth=0.5)
     if found.srf is not None and found.srf <= stop:
         left.axvline(found.srf / 1e9, color="grey", linestyle=":")
@@ -158,7 +160,7 @@ def stack_rows(stack_values, corner):
             (f"{layer} edge narrowing dw, res {corner.res}", f"{resistance.dw[corner.res].value / UM:g} um",
              resistance.dw[corner.res].source),
             (f"{layer} tc1, tc2", f"{resistance.tc1.value:g} /K, {resistance.tc2.value:g} /K^2",
-             f"{resistance.tc1.source}; {resistance.tc2.source}"),
+             f"{resistance.tc1.source} and {resistance.tc2.source}"),
             (f"{layer} reference temperature", f"{resistance.tnom.value:g} C", resistance.tnom.source),
             (f"{layer} area capacitance, cap {corner.cap}",
              f"{metal.area_cap[corner.cap].value / stack.AF_PER_UM2:g} aF/um^2", metal.area_cap[corner.cap].source),
@@ -236,47 +238,67 @@ Generated by `{command}` (`make pi-doc`) from commit {commit}; do not edit.
 
 The figures below are that run's.
 
-## What it does
+## Running it
 
-`gibbon-coil pi --dout UM --turns N --width UM --space UM [--corner NAME] [--model NAME]` (or `make pi`
-for the default spiral) builds the lumped pi model of a square met5 spiral with a met4 underpass at one
-corner of the specification, prints its elements and figures, and writes `build/pi/spiral_pi.spice` (a
-subcircuit with ports A, B and SUB), `build/pi/spiral.s2p` (Touchstone from scikit-rf, S-parameters in
-50 ohm at 1 MHz and from 50 MHz to 20 GHz in steps of 50 MHz) and `build/pi/q.png` (L and Q against
-frequency). A shape that the geometry refuses, a kit file that is
-missing or garbled, and a corner or model that is not known stop the command with one line.
+You run the model with `gibbon-coil pi --dout UM --turns N --width UM --space UM [--corner NAME]
+[--model NAME]`, or with `make pi` for the default spiral. It builds the lumped pi model of a square
+met5 spiral with a met4 underpass at one corner of the specification and prints its elements and
+figures. It writes three files:
+
+| file | holds |
+|---|---|
+| `build/pi/spiral_pi.spice` | the subcircuit `spiral_pi`, ports A (outer end), B (the underpass's end) and SUB |
+| `build/pi/spiral.s2p` | S-parameters in 50 ohm from scikit-rf, at 1 MHz and from 50 MHz to 20 GHz in 50 MHz steps |
+| `build/pi/q.png` | L and Q against frequency, with port B shorted to SUB |
+
+A shape that the geometry refuses, a kit file that is missing or garbled, and an unknown kit, corner or
+model stop the command with one line and status 1.
 
 ## The model
 
-The form is Yue and Wong's ("Physical modeling of spiral inductors on silicon", section II), as the field
-uses it; the paper is not in the project's references, so this is the form as this project applies it:
+The form is Yue and Wong's ("Physical modeling of spiral inductors on silicon", section II) as the field
+uses it. That paper is not among the project's references, so the list below is the form as this
+project applies it.
 
-- Ls in series: the study's chosen model, {model}, with its fitted adjustment factors added to the drawn
-  shape (`--model` names another, with its own fitted factors). The study chose it for the least worst
-  left-out error of the four models (the inductance-model study, its findings).
-- Rs(f) in series: each metal's DC resistance, the met5 centre line and the met4 underpass, times
-  (t / delta) / (1 - exp(-t / delta)), with delta = sqrt(rho / (pi f mu0)) the skin depth and t the metal's
-  thickness. The DC resistance is the kit resistor's, as ngspice computes it: the sheet resistance at the
-  corner, times (1 + tc1 dT + tc2 dT^2), over the width less the kit's narrowing 2 dw. Well below the
-  skin-depth corner the form gives Rdc (1 + t / 2 delta), so it puts 0.7 % on met5 at 1 MHz and about 7 %
-  at 100 MHz over a uniform current; well above it Rs grows as the square root of f. The subcircuit gives
-  Rs(f) by B sources that read ngspice's AC frequency (`hertz`); at DC and in a transient they are Rdc.
-- Cs across the ends: the underpass under each track that it crosses, w by w, at the kit's met5-to-met4
-  overlap capacitance. The coupling between neighbouring turns is left out, as in Yue and Wong's form.
-- At each end, Cox to a node from which Rsi and Csi run to SUB. Cox is half the met5 track's capacitance
-  to substrate, area and fringe, from Magic's `defaultareacap` and `defaultperimeter` lines (the fringe is
-  the perimeter line, not `defaultsidewall`, which is the coupling between neighbouring lines); the track
-  is its centre line long and w wide, with 2 l + 2 w of edge. End B also carries the met4 underpass's own
-  capacitance and area. Csi = A eps_si / t_si and Rsi = rho_si t_si / A, with A the end's share of the
-  area.
+- Ls is in series. It is the study's chosen model, {model}, with its fitted adjustment factors added to
+  the drawn shape. The study chose it because its worst left-out error is the least of the four models
+  (the inductance-model study, its findings). `--model` names another model, with its own fitted
+  factors.
+- Rs(f) is in series. Each metal's DC resistance, the met5 centre line and the met4 underpass, is
+  multiplied by (t / delta) / (1 - exp(-t / delta)), where delta = sqrt(rho / (pi f mu0)) is the skin
+  depth and t the metal's thickness. The DC resistance is the kit resistor's as ngspice computes it,
+  the corner's sheet resistance times (1 + tc1 dT + tc2 dT^2) over the width less twice the kit's
+  narrowing dw. Well below the skin-depth corner the form gives Rdc (1 + t / 2 delta), so it puts 0.7 %
+  on met5 at 1 MHz and about 7 % at 100 MHz over a uniform current. Well above the corner, Rs grows as
+  the square root of f. In the subcircuit, two resistors carry the DC resistance and its thermal noise.
+  A B source adds the skin-effect excess from ngspice's AC frequency (`hertz`). It is zero at DC and in
+  a transient, and note that it carries no thermal noise, so the subcircuit's noise is that of Rdc.
+- Cs is across the ends. It is the underpass under each track that it crosses, w by w, at the kit's
+  met5-to-met4 overlap capacitance, with the fringe of the two met5 edges onto met4 and of the two met4
+  edges under met5 over each crossing (Magic's `defaultsideoverlap` lines). The coupling between
+  neighbouring turns is left out, as in Yue and Wong's form.
+- Cox runs from each end to a node from which Rsi and Csi run to SUB. Cox is half the met5 track's
+  capacitance to substrate, from Magic's `defaultareacap` and `defaultperimeter` lines. The track is its
+  centre line long and w wide, with 2 l + 2 w of edge. Note that the fringe is the perimeter line and
+  not `defaultsidewall`, which is the coupling between neighbouring lines. An edge that faces the next
+  turn across the spacing s keeps (2 / pi) atan(s / h) of its fringe, with h the height of met5. That
+  is the share of the charge that a line at height h induces on the plane between the point under it
+  and s away, and the neighbour takes the rest. The model of commit 2d5dd33 counted the fringe in full
+  on every edge and put 293 fF on the default spiral's track, where Magic's extraction of the drawn
+  track, run once outside the tests, gives 178.5 fF. A test now holds the model's track capacitance to
+  Magic's extraction of the drawn track within 10 % at three shapes. End B also carries the met4
+  underpass's own capacitance and area.
+- Csi = A eps_si / t_si and Rsi = rho_si t_si / A, with A the end's share of the area.
 
-The low-frequency L and Q are taken at {low_mhz:g} MHz with port B shorted to SUB. The peak Q, its
-frequency and the self-resonance (where Im(Y11) rises through zero) come from the scikit-rf network of
-the same elements, on a grid of 1000 points a decade up to {search_ghz:g} GHz.
+The low-frequency L and Q are taken at {low_mhz:g} MHz with port B shorted to SUB. There, Q falls
+under omega Ls / Rdc by about 1 %, because the skin term adds 0.7 % to Rs and Cox at A loads the
+impedance. The peak Q, its frequency and the self-resonance (where Im(Y11) rises through zero) come
+from the scikit-rf network of the same elements, on a grid of 1000 points a decade up to
+{search_ghz:g} GHz. A spiral that is not inductive at {low_mhz:g} MHz stops the command.
 
 ## The default spiral
 
-{shape}, at the specification's {corner}:
+The default spiral is {shape}, at the specification's {corner}.
 
 {elements}
 
@@ -286,43 +308,45 @@ The plot `build/pi/q.png` of the same run shows L and Q from 1 MHz to 20 GHz.
 
 ## The kit's stack
 
-Each value below is read from the kit's files by `gibbon_coil/stack.py`, at the default spiral's corner;
-the other corners read the same keywords in their own files and variants. The sheet resistance, its
-temperature coefficients and the narrowing come from the kit's combined (continuous) model set, the one
-that the project's simulations include. ngspice does not take that set's `tref = 30` (it warns
-"unrecognized parameter (tref) - ignored"), so the reference temperature is ngspice's default, 27 C; a
-test holds the model's DC resistance of both metals to ngspice's own kit resistors at res high and 125 C,
-res low and -40 C, and res typical and 27 C, within 0.5 %.
+`gibbon_coil/stack.py` reads each value below from the kit's files. The table gives them at the default
+spiral's corner, and the other corners read the same keywords in their own files and variants. The
+sheet resistance, its temperature coefficients and the narrowing come from the kit's combined
+(continuous) model set, which the project's simulations include. ngspice does not take that set's
+`tref = 30` (it warns "unrecognized parameter (tref) - ignored"), so the reference temperature is
+ngspice's default of 27 C. A test holds the model's DC resistance of both metals to ngspice's own kit
+resistors within 0.5 %, at res high and 125 C, at res low and -40 C, and at typical and 27 C.
 
 {stack_table}
 
-## Stated values: not in the kit
+## Stated values
+
+The kit does not hold these values. Each is stated in `gibbon_coil/stack.py` with its source and range.
 
 {stated_table}
 
-The kit's capacitances agree with the heights and the stated oxide permittivity, which is used for no
-element, only for this hand check:
+The kit's capacitances agree with the heights and the stated oxide permittivity. The permittivity is
+used for no element, only for this hand check.
 
 {magic_table}
 
 ## The sheet resistance of met5 over the corners (DR3)
 
-Over the specification's corners, the combined set gives met5 {c_low:.4f} ohm/sq at {c_low_name} to
-{c_high:.4f} ohm/sq at {c_high_name}. The plan's corrected range, 0.0176 to 0.0446 ohm/sq (design review
-DR3), is the older r+c set's: read with its own temperature reference (30 C) and its corner files, which
-pair res and cap, it gives {r_low:.4f} ohm/sq at {r_low_name} to {r_high:.4f} ohm/sq at {r_high_name}.
-The model follows the combined set, because the project's simulations, and so the kit resistor that the
-`rf` bench keeps, use it; the test that holds the model's range to the plan's within 2 % is a listed
-miss.
+Over the specification's corners, the combined set gives met5 {c_low:.4f} ohm/sq at {c_low_name} and
+{c_high:.4f} ohm/sq at {c_high_name}. The plan's corrected range of 0.0176 to 0.0446 ohm/sq (design
+review DR3) is the older r+c set's. Read with its own temperature reference of 30 C and its corner files,
+which pair res and cap, that set gives {r_low:.4f} ohm/sq at {r_low_name} and {r_high:.4f} ohm/sq at
+{r_high_name}. The model follows the combined set, because the project's simulations use it, and so does
+the kit resistor that the `rf` bench keeps. The test that holds the model's range to the plan's within
+2 % is a listed miss.
 
 ## What was not run
 
 No field solver was run, and none is installed. Ls comes from a closed-form model whose factors were
-fitted to the reference paper's four measured inductors, made in another process; no SKY130 spiral has
-been measured here, so the error of Ls on met5 is not known (the study's left-out errors are a guide,
-not a bound). The substrate terms rest on the stated resistivity and depth, not on a measurement of the
-kit's wafer. Rs leaves out the proximity effect between turns and the vias at the underpass, and Cs
-leaves out the coupling between turns. A second simulation checks the model against itself: ngspice on
-`spiral_pi.spice` against the scikit-rf network of the same elements (the tests); it does not check the
-model against silicon.
+fitted to the reference paper's four measured inductors, which were made in another process. No SKY130
+spiral has been measured here, so the error of Ls on met5 is not known, and the study's left-out
+errors are a guide rather than a bound. The substrate terms rest on the stated resistivity and depth,
+not on a measurement of the kit's wafer. Rs leaves out the proximity effect between turns and the vias
+at the underpass, and Cs leaves out the coupling between turns. The second simulation in the tests,
+ngspice on `spiral_pi.spice` against the scikit-rf network of the same elements, checks the model
+against itself and not against silicon.
 """

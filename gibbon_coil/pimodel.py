@@ -1,21 +1,4 @@
-"""The lumped pi model of a square met5 spiral with a met4 underpass.
-
-The form is the one of C. P. Yue and S. S. Wong, "Physical modeling of spiral
-inductors on silicon" (section II, the physical model), as the field uses it:
-
-- Ls in series, from one of the reference paper's models with its fitted factors;
-- Rs(f) in series: each metal's DC resistance times (t / delta) / (1 - exp(-t / delta)),
-  with delta the skin depth at f and t the metal's thickness;
-- Cs across the ends: the underpass under each track that it crosses, w by w,
-  by the kit's met5-to-met4 overlap capacitance;
-- at each end, Cox to a node from which Rsi and Csi run to the substrate. Cox
-  is half the spiral's capacitance to substrate, area and fringe (Magic's
-  `defaultareacap` and `defaultperimeter`); Csi = A eps_si / t_si and
-  Rsi = rho_si t_si / A, with A half the spiral's area. End B, where the
-  underpass comes out, also carries the underpass's own capacitance and area.
-
-SI units throughout.
-"""
+"""The spiral's lumped pi model."""
 
 import math
 import tomllib
@@ -29,7 +12,7 @@ from gibbon_coil.models import MU0
 
 Z0 = 50.0
 LOW_FREQUENCY = 1e6  # where the low-frequency L and Q are taken
-TOUCHSTONE_START, TOUCHSTONE_STOP, TOUCHSTONE_POINTS = 1e6, 20e9, 401
+TOUCHSTONE_START, TOUCHSTONE_STOP = 1e6, 20e9
 SEARCH_STOP = 200e9  # the self-resonance and peak Q are looked for up to here
 SEARCH_POINTS_PER_DECADE = 1000
 
@@ -69,6 +52,15 @@ def spec_corners(path):
     if not corners:
         raise PiError(f"{path}: no [[corner]]")
     return corners
+
+
+def fringe_share(space, height):
+    """Share of an edge's fringe to substrate that a neighbour at `space` leaves: (2/pi) atan(space / height).
+
+    It is the share of the charge that a line charge at `height` induces on the
+    plane between the point under it and `space` away; the neighbour takes the rest.
+    """
+    return 2 / math.pi * math.atan(space / height)
 
 
 def skin_factor(frequency, resistivity, thickness):
@@ -135,7 +127,12 @@ class PiModel:
 
 
 def build(spiral, stack_values, corner, model, factors):
-    """The pi model of a drawable spiral at a corner, with Ls from `model` and its adjustment factors."""
+    """Yue and Wong's pi model of a drawable spiral at a corner, with Ls from `model` and its factors.
+
+    Cox at each end is half the met5 track's capacitance to substrate, area and
+    fringe; Csi and Rsi follow the end's share of the area. End B, where the
+    underpass comes out, also carries the underpass's own capacitance and area.
+    """
     length = geometry.centre_length(spiral)
     bridge = geometry.underpass(spiral)
     try:
@@ -146,11 +143,17 @@ def build(spiral, stack_values, corner, model, factors):
     w = spiral.w
     r5 = met5.resistance.resistance(corner.res, corner.temp, length, w)
     r4 = met4.resistance.resistance(corner.res, corner.temp, bridge.length, w)
-    cs = bridge.crossings * w * w * stack_values.overlap_cap[corner.cap].value
+    # Cross each track with the underpass, w by w, and the two edges of each on the other
+    onto, under = (value.value for value in stack_values.overlap_fringe[corner.cap])
+    cs = bridge.crossings * (w * w * stack_values.overlap_cap[corner.cap].value + 2 * w * (onto + under))
 
-    # Half the track's area and edges to each end; the underpass adds its own to end B
+    # Shield the edges that face a neighbouring turn
+    facing = geometry.facing_length(spiral)
+    edges = 2 * length + 2 * w - facing + facing * fringe_share(spiral.s, met5.height.value)
+
+    # Share area and edges between the ends; the underpass adds its own to end B
     half_area = length * w / 2
-    half_edges = length + w
+    half_edges = edges / 2
     bridge_area = bridge.length * w
     cox_a = met5.area_cap[corner.cap].value * half_area + met5.fringe_cap[corner.cap].value * half_edges
     cox_b = cox_a + met4.area_cap[corner.cap].value * bridge_area + met4.fringe_cap[corner.cap].value * 2 * bridge.length
@@ -183,9 +186,12 @@ def self_resonance(frequency, y):
     """The first frequency where Im(Y11) rises through zero (the inductance ends), or None.
 
     Found on the grid and placed between its two points by linear interpolation;
-    Im(Y11) is smooth there, where the impedance itself has its pole.
+    Im(Y11) is smooth there, where the impedance itself has its pole. A grid that
+    starts above the resonance raises PiError.
     """
     imag = y[:, 0, 0].imag
+    if imag[0] >= 0:
+        raise PiError(f"the spiral is not inductive at {frequency[0] / 1e6:g} MHz: its self-resonance is lower")
     crossings = np.nonzero((imag[:-1] < 0) & (imag[1:] >= 0))[0]
     if len(crossings) == 0:
         return None
@@ -217,17 +223,13 @@ def figures(pi):
                    float(frequency[peak]), srf)
 
 
-def touchstone_frequencies():
-    return np.linspace(TOUCHSTONE_START, TOUCHSTONE_STOP, TOUCHSTONE_POINTS)
-
-
 # The SPICE subcircuit
 
-def _skin_expression(resistance, resistivity, thickness):
-    """ngspice B-source current of a resistor with the skin factor at the AC frequency `hertz` (0 at DC)."""
+def _excess_expression(resistance, resistivity, thickness):
+    """Rdc (k(f) - 1) in ngspice's terms, with `hertz` the AC frequency (0 at DC and in a transient)."""
     c = thickness * math.sqrt(math.pi * MU0 / resistivity)
     x = f"{c:.9e}*sqrt(hertz)"
-    return f"{resistance:.9e} * (hertz < 1 ? 1 : {x} / (1 - exp(-{x})))"
+    return f"{resistance:.9e} * (hertz < 1 ? 0 : {x} / (1 - exp(-{x})) - 1)"
 
 
 def spice_text(pi, name="spiral_pi"):
@@ -240,17 +242,21 @@ def spice_text(pi, name="spiral_pi"):
         f" under {pi.crossings} tracks.",
         f"* Ls from {pi.model} with the study's fitted factors. Corner {pi.corner.name}: {pi.corner.temp:g} C,"
         f" res {pi.corner.res}, cap {pi.corner.cap}.",
-        "* Rs(f): each metal's DC resistance times (t/delta)/(1 - exp(-t/delta)), in B sources that read",
-        "* ngspice's AC frequency (hertz) and give the DC resistance at DC and in transient.",
+        "* Rs(f) = Rdc (t/delta) / (1 - exp(-t/delta)) for each metal: R1 and R2 are the DC resistances, and",
+        "* B1 adds the skin-effect excess from ngspice's AC frequency (hertz). B1 is 0 at DC and in a",
+        "* transient, and it carries no thermal noise.",
         f".subckt {name} A B SUB",
         f"L1 A n1 {pi.ls:.9e}",
-        f"B1 n1 n2 I = V(n1,n2) / ({_skin_expression(pi.r5_dc, pi.rho5, pi.t5)})",
-        f"B2 n2 B I = V(n2,B) / ({_skin_expression(pi.r4_dc, pi.rho4, pi.t4)})",
+        f"R1 n1 n2 {pi.r5_dc:.9e}",
+        f"R2 n2 n3 {pi.r4_dc:.9e}",
+        f"B1 n3 n4 V = i(V1) * ({_excess_expression(pi.r5_dc, pi.rho5, pi.t5)}"
+        f" + {_excess_expression(pi.r4_dc, pi.rho4, pi.t4)})",
+        "V1 n4 B 0",
         f"C1 A B {pi.cs:.9e}",
     ]
     for index, (end, node) in enumerate((("A", "sa"), ("B", "sb"))):
         lines += [f"C{2 + 2 * index} {end} {node} {pi.cox[index]:.9e}",
                   f"C{3 + 2 * index} {node} SUB {pi.csi[index]:.9e}",
-                  f"R{1 + index} {node} SUB {pi.rsi[index]:.9e}"]
+                  f"R{3 + index} {node} SUB {pi.rsi[index]:.9e}"]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"

@@ -1,15 +1,4 @@
-"""The kit's stack: what the pi model needs of met5 and met4, each value with its source.
-
-A value read from the kit names the file under PDK_ROOT and the keyword that it
-came from. Magic's tech file gives the heights and thicknesses (its `height`
-lines) and the capacitance to substrate and between the two metals (its
-extraction section). The sheet resistance, its temperature coefficients and
-the width correction come from the ngspice model set that the project's
-simulations include, the kit's combined (continuous) set; the older r+c set of
-the ngspice folder is read beside it, because the plan's range of met5's sheet
-resistance (DR3) was worked from it. The values that the kit does not hold
-are in STATED, each with its source and range.
-"""
+"""The kit's metal stack."""
 
 import os
 import re
@@ -31,6 +20,8 @@ SPICE_LAYER = {"met5": "m5", "met4": "m4"}
 # The specification's words for a resistor or capacitor corner; a corner that names none is typical
 CORNERS = ("typical", "high", "low")
 
+# Read resistance from the combined set, which the simulations include; the
+# older r+c set is read beside it because the plan's met5 range came from it.
 MAGIC_TECH = "libs.tech/magic/{pdk}.tech"
 COMBINED_PARAMETERS = {"typical": "libs.tech/combined/continuous/parameters_res_nom.spice",
                        "high": "libs.tech/combined/continuous/parameters_res_high.spice",
@@ -82,28 +73,30 @@ class Stated:
 STATED = {
     "eps_ox": Stated(
         3.9, 3.5, 4.2, "",
-        "relative permittivity of silicon dioxide, 3.9, as S. M. Sze and K. K. Ng, 'Physics of Semiconductor "
-        "Devices', appendix 'Properties of SiO2 and Si3N4', give it; the range spans the deposited "
-        "inter-metal oxides, which the kit does not name. Used only to check Magic's capacitances against the "
-        "heights, not in the pi model"),
+        "Silicon dioxide's relative permittivity, as S. M. Sze and K. K. Ng, 'Physics of Semiconductor Devices', "
+        "give it in the appendix 'Properties of SiO2 and Si3N4'. The range covers the deposited inter-metal "
+        "oxides, which the kit does not name. It is used only to check Magic's capacitances against the "
+        "heights, not in the pi model."),
     "eps_si": Stated(
         11.9, 11.7, 11.9, "",
-        "relative permittivity of silicon, 11.9, as S. M. Sze and K. K. Ng, 'Physics of Semiconductor Devices', "
-        "appendix 'Properties of Si and GaAs', give it; 11.7 is the other value in common use"),
+        "Silicon's relative permittivity, as S. M. Sze and K. K. Ng, 'Physics of Semiconductor Devices', give "
+        "it in the appendix 'Properties of Si and GaAs'. 11.7 is the other value in common use."),
     "rho_si": Stated(
         0.10, 0.01, 0.20, "ohm m",
-        "this project's assumption of a lightly doped p-type bulk substrate, 10 ohm cm, with a range of 1 to 20 "
-        "ohm cm; the kit holds no substrate resistivity (Magic's 4.4 kohm/sq of pwell is a sheet, with no depth)"),
+        "This project's assumption of a lightly doped p-type bulk substrate, 10 ohm cm within 1 to 20 ohm cm. "
+        "The kit holds no substrate resistivity, and Magic's 4.4 kohm/sq for pwell is a sheet with no depth."),
     "t_si": Stated(
-        100e-6, 100e-6, 100e-6, "m",
-        "this project's assumption: the depth over which the model spreads the substrate's conductance and "
-        "capacitance under the spiral, of the order of the spiral's size; Rsi Csi = rho_si eps_si whatever "
-        "the depth, so the resistivity's range also spans the depth's effect on Rsi"),
+        100e-6, 30e-6, 300e-6, "m",
+        "This project's assumption of the depth over which the substrate's conductance and capacitance "
+        "spread under the spiral, of the order of the spiral's size. A deeper spread raises Rsi and lowers "
+        "Csi together, and Rsi Csi = rho_si eps_si at any depth."),
 }
 
 
-def _number(text, where):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[unpfmk]?)", text.strip(), re.IGNORECASE)
+def _number(text, where, suffix=True):
+    """A number, with a SPICE suffix where `suffix` allows one (never in Magic's tech file)."""
+    units = r"(meg|[unpfmk]?)" if suffix else r"()"
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)" + units, text.strip(), re.IGNORECASE)
     if not match:
         raise StackError(f"{where}: {text.strip()!r} is not a number")
     return float(match.group(1)) * SPICE_SUFFIX[match.group(2).lower()]
@@ -202,6 +195,7 @@ class Stack:
     root: str
     metals: dict  # name -> Metal
     overlap_cap: dict  # cap corner -> Value, F/m^2 between met5 and met4
+    overlap_fringe: dict  # cap corner -> (met5 edge onto met4, met4 edge under met5), Values in F/m
 
     def __getitem__(self, name):
         return self.metals[name]
@@ -215,7 +209,8 @@ def _heights(tech, layer):
         raise StackError(f"{where}: {'no' if not rows else len(rows)} lines, where one should be")
     if len(rows[0]) != 4:
         raise StackError(f"{where}: {' '.join(rows[0])!r} is not 'height LAYER BOTTOM THICKNESS'")
-    return Value(_number(rows[0][2], where) * UM, where), Value(_number(rows[0][3], where) * UM, where)
+    return (Value(_number(rows[0][2], where, suffix=False) * UM, where),
+            Value(_number(rows[0][3], where, suffix=False) * UM, where))
 
 
 def _extract_section(tech):
@@ -245,7 +240,7 @@ def _extract_value(tech, section, key, cap, scale):
         raise StackError(f"{where}: {'no' if not rows else len(rows)} lines, where one should be")
     if len(rows[0]) != len(words) + 1:
         raise StackError(f"{where}: {' '.join(rows[0])!r} has not one number after its layers")
-    return Value(_number(rows[0][-1], where) * scale, where)
+    return Value(_number(rows[0][-1], where, suffix=False) * scale, where)
 
 
 def _combined_resistance(root, layer):
@@ -307,6 +302,10 @@ def read(kit="sky130", pdk_root=None):
              for cap in CORNERS},
             {cap: _extract_value(tech, section, f"defaultperimeter {MAGIC_LAYER[layer]}", cap, AF_PER_UM)
              for cap in CORNERS})
-    overlap = {cap: _extract_value(tech, section, f"defaultoverlap {MAGIC_LAYER['met5']} {MAGIC_LAYER['met4']}",
-                                   cap, AF_PER_UM2) for cap in CORNERS}
-    return Stack(kit, root, metals, overlap)
+    over, under = MAGIC_LAYER["met5"], MAGIC_LAYER["met4"]
+    overlap = {cap: _extract_value(tech, section, f"defaultoverlap {over} {under}", cap, AF_PER_UM2)
+               for cap in CORNERS}
+    overlap_fringe = {cap: (_extract_value(tech, section, f"defaultsideoverlap {over} {under}", cap, AF_PER_UM),
+                            _extract_value(tech, section, f"defaultsideoverlap {under} {over}", cap, AF_PER_UM))
+                      for cap in CORNERS}
+    return Stack(kit, root, metals, overlap, overlap_fringe)

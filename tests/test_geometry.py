@@ -5,7 +5,8 @@ import math
 import pytest
 
 from gibbon_coil import models
-from gibbon_coil.geometry import ShapeError, Spiral, centre_length, centre_line, check_shape, square_spiral, underpass
+from gibbon_coil.geometry import (ShapeError, Spiral, centre_length, centre_line, check_shape, facing_length,
+                                  square_spiral, underpass)
 
 UM = 1e-6
 NH = 1e-9
@@ -182,3 +183,13 @@ def test_held_d_in_outside_d_out_fails():
     with pytest.raises(ShapeError, match="d_in = 100 um is not inside d_out = 100 um"):
         check_shape(100 * UM, 2, 10 * UM, 5 * UM, 100 * UM)
     check_shape(100 * UM, 2, 10 * UM, 5 * UM, 99.999 * UM)
+
+
+def test_facing_length_by_hand():
+    # Runs 1 and 5 (x = -95 and -80 um) face each other over 175 um, runs 2 and 6 and runs 3 and 7
+    # over 160 um, runs 4 and 8 over 145 um; each pair counts on both tracks: 2 x 640 = 1280 um
+    assert facing_length(hand_spiral()) == pytest.approx(1280 * UM)
+    # One turn faces nothing; a quarter more brings run 5 beside run 1 over 175 um
+    assert facing_length(square_spiral(200 * UM, 1, 10 * UM, 5 * UM)) == 0
+    assert facing_length(square_spiral(200 * UM, 1.25, 10 * UM, 5 * UM)) == pytest.approx(350 * UM)
+

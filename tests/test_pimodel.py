@@ -1,4 +1,4 @@
-"""The spiral's pi model: elements by hand, Rs(f), a second simulation in ngspice, Touchstone, the command."""
+"""Spiral pi model."""
 
 import os
 import re
@@ -76,16 +76,64 @@ def test_series_resistance_by_hand(hand):
 
 
 def test_underpass_capacitance_by_hand(hand):
-    # one crossing of 10 um by 10 um at 68.33 aF/um^2 = 6833 aF
-    assert hand.cs == pytest.approx(6.833 * FF, rel=0.01)
+    # one crossing of 10 um by 10 um at 68.33 aF/um^2 = 6833 aF, and 2 x 10 um of met5 edge
+    # onto met4 at 82.82 aF/um and of met4 edge under met5 at 46.98 aF/um = 2596 aF: 9.429 fF
+    assert hand.cs == pytest.approx(9.429 * FF, rel=0.01)
 
 
 def test_oxide_capacitance_by_hand(hand):
-    # end A: half of 1385 um x 10 um at 6.32 aF/um^2 = 43766 aF, and l + w = 1395 um of edge
-    # at 38.85 aF/um = 54195.75 aF: 97.962 fF. End B adds the underpass, 200 um^2 at
-    # 8.42 aF/um^2 = 1684 aF and 2 * 20 um of edge at 36.68 aF/um = 1467.2 aF: 101.113 fF
-    assert hand.cox[0] == pytest.approx(97.962 * FF, rel=0.01)
-    assert hand.cox[1] == pytest.approx(101.113 * FF, rel=0.01)
+    # Edges: 2 l + 2 w = 2790 um, of which 1280 um face the next turn 5 um away and keep
+    # (2 / pi) atan(5 / 5.3711) = 0.47723 of their fringe: 1510 + 610.85 = 2120.85 um.
+    # End A: half of 1385 um x 10 um at 6.32 aF/um^2 = 43766 aF, and 1060.43 um of edge at
+    # 38.85 aF/um = 41197.6 aF: 84.964 fF. End B adds the underpass, 200 um^2 at
+    # 8.42 aF/um^2 = 1684 aF and 2 x 20 um of edge at 36.68 aF/um = 1467.2 aF: 88.115 fF
+    assert hand.cox[0] == pytest.approx(84.964 * FF, rel=0.01)
+    assert hand.cox[1] == pytest.approx(88.115 * FF, rel=0.01)
+
+
+@pytest.mark.parametrize("space, share", [(0.0, 0.0), (5.3711, 0.5), (1e9, 1.0)])
+def test_fringe_share_runs_from_none_to_all(space, share):
+    # atan(1) = pi / 4: a neighbour one height away leaves half the fringe
+    assert pimodel.fringe_share(space * UM, 5.3711 * UM) == pytest.approx(share, abs=1e-6)
+
+
+MAGIC_DRAW = """drc off
+snap internal
+load spiral -force
+{boxes}
+select top cell
+extract style ngspice()
+extract all
+ext2spice cthresh 0
+ext2spice
+quit -noprompt
+"""
+
+
+@pytest.mark.parametrize("d_out, n, w, s", [(180, 4, 8, 1.6), (200, 2, 10, 5), (180, 1.5, 30, 1.6)])
+def test_track_capacitance_against_magic(kit, corners, chosen, tmp_path, d_out, n, w, s):
+    # A second extraction: Magic paints the met5 track along the centre line and extracts it
+    pi = make(kit, corners["tt"], chosen, d_out, n, w, s)
+    boxes = []
+    for run in pimodel.geometry.centre_line(pi.spiral):
+        x0, x1 = sorted((run.x0, run.x1))
+        y0, y1 = sorted((run.y0, run.y1))
+        half = pi.spiral.w / 2
+        boxes.append(f"box {(x0 - half) / UM:.3f}um {(y0 - half) / UM:.3f}um {(x1 + half) / UM:.3f}um "
+                     f"{(y1 + half) / UM:.3f}um\npaint metal5")
+    (tmp_path / "draw.tcl").write_text(MAGIC_DRAW.format(boxes="\n".join(boxes)))
+    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "draw.tcl"], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+    netlist = tmp_path / "spiral.spice"
+    assert netlist.exists(), run.stdout[-2000:] + run.stderr[-2000:]
+    found = re.findall(r"^C\d+ \S+ VSUBS ([0-9.e+-]+)([pf])", netlist.read_text(), re.MULTILINE)
+    assert len(found) == 1, netlist.read_text()
+    magic = float(found[0][0]) * {"p": 1e-12, "f": 1e-15}[found[0][1]]
+    ours = 2 * pi.cox[0]
+    print(f"{d_out} um, {n} turns, w {w}, s {s}: Magic {magic / FF:.1f} fF, model {ours / FF:.1f} fF "
+          f"({(ours / magic - 1) * 100:+.1f} %)")
+    assert ours == pytest.approx(magic, rel=0.10)
 
 
 def test_substrate_by_hand(hand):
@@ -135,7 +183,8 @@ def run_ngspice(default, tmp_path):
     run = subprocess.run(["ngspice", "-b", "pi_ac.sp"], capture_output=True, text=True, cwd=tmp_path, timeout=300,
                          env={**os.environ, "OMP_NUM_THREADS": "1"})
     found = dict(re.findall(r"^(\w+)\s+=\s+([-+0-9.e]+)", run.stdout, re.MULTILINE))
-    assert run.returncode == 0 and {"ls_10meg", "q_1meg", "srf"} <= set(found), run.stdout + run.stderr
+    wanted = {"ls_10meg", "q_1meg", "srf", "ysha_re_1g", "ysha_im_1g", "yshb_re_1g", "yshb_im_1g"}
+    assert run.returncode == 0 and wanted <= set(found), run.stdout + run.stderr
     return {name: float(value) for name, value in found.items()}
 
 
@@ -153,6 +202,30 @@ def test_ngspice_self_resonance_against_scikit_rf(default, spice):
     found = pimodel.figures(default)
     print(f"ngspice {spice['srf'] / 1e9:.3f} GHz against scikit-rf {found.srf / 1e9:.3f} GHz")
     assert spice["srf"] == pytest.approx(found.srf, rel=0.05)
+
+
+def test_ngspice_shunt_of_each_end(default, spice):
+    # The ends differ by the underpass at B, so a swap of A and B fails here
+    for end, name in ((0, "ysha"), (1, "yshb")):
+        model = complex(default.shunt(end, 1e9))
+        print(f"end {'AB'[end]}: ngspice {spice[name + '_re_1g']:.6e} {spice[name + '_im_1g']:+.6e}j, model {model:.6e}")
+        assert spice[name + "_re_1g"] == pytest.approx(model.real, rel=0.005)
+        assert spice[name + "_im_1g"] == pytest.approx(model.imag, rel=0.005)
+    assert abs(default.shunt(1, 1e9)) > 1.02 * abs(default.shunt(0, 1e9))
+
+
+def test_ngspice_noise_is_the_dc_resistance(default, tmp_path):
+    # The skin-effect excess carries no thermal noise, so at 1 MHz the noise at A is that of Rdc,
+    # 0.33 % under that of Re(Zin)
+    (tmp_path / "spiral_pi.spice").write_text(pimodel.spice_text(default))
+    shutil.copy(CASES / "pi_noise.sp", tmp_path)
+    run = subprocess.run(["ngspice", "-b", "pi_noise.sp"], capture_output=True, text=True, cwd=tmp_path, timeout=300,
+                         env={**os.environ, "OMP_NUM_THREADS": "1"})
+    found = re.findall(r"^vn_1meg = ([-+0-9.e]+)$", run.stdout, re.MULTILINE)
+    assert len(found) == 1, run.stdout + run.stderr
+    thermal = np.sqrt(4 * 1.380649e-23 * 300.15 * pimodel.one_port(default.y(1e6))[0].real)
+    print(f"ngspice {float(found[0]):.5e} V/rtHz, sqrt(4kT Re(Zin)) {thermal:.5e} V/rtHz")
+    assert float(found[0]) == pytest.approx(thermal, rel=0.01)
 
 
 def test_ngspice_low_frequency_q(default, spice):
@@ -195,6 +268,14 @@ def test_self_resonance_is_the_first_rising_crossing():
     assert pimodel.self_resonance(frequency, y) == pytest.approx(2.5)
     y[:, 0, 0] = -1j
     assert pimodel.self_resonance(frequency, y) is None
+
+
+def test_resonance_under_the_first_frequency_fails():
+    frequency = np.array([1e6, 2e6])
+    y = np.zeros((2, 2, 2), dtype=complex)
+    y[:, 0, 0] = 1j * np.array([0.0, 1.0])
+    with pytest.raises(pimodel.PiError, match="not inductive at 1 MHz"):
+        pimodel.self_resonance(frequency, y)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -262,9 +343,10 @@ def test_command_writes_its_three_files(tmp_path, capsys):
     (dict(corner="hot"), "unknown corner 'hot'"),
     (dict(model="XX"), "unknown model 'XX'"),
     (dict(kit="nokit"), "unknown kit 'nokit'"),
+    (dict(dout=2000, turns=100, width=4), "not inductive at 1 MHz"),
 ])
 def test_command_stops_with_one_line(tmp_path, capsys, extra, says):
-    shape = {k: v for k, v in extra.items() if k in DEFAULT}
+    shape = {key: value for key, value in extra.items() if key in DEFAULT}
     args = pi_args(tmp_path, **shape)
     for key in ("corner", "model", "kit"):
         if key in extra:
@@ -273,6 +355,16 @@ def test_command_stops_with_one_line(tmp_path, capsys, extra, says):
     err = capsys.readouterr().err.splitlines()
     print(err)
     assert len(err) == 1 and err[0].startswith("gibbon-coil pi: ") and says in err[0]
+
+
+@pytest.mark.parametrize("where", ["out", "doc"])
+def test_command_that_cannot_write_stops_with_one_line(tmp_path, capsys, where):
+    (tmp_path / "afile").write_text("")
+    args = pi_args(tmp_path / "afile") if where == "out" else pi_args(tmp_path) + ["--doc", str(tmp_path / "no" / "x.md")]
+    assert cli.main(args) == 1
+    err = capsys.readouterr().err.splitlines()
+    print(err)
+    assert len(err) == 1 and err[0].startswith("gibbon-coil pi: cannot write: ")
 
 
 def test_two_runs_write_equal_files(tmp_path):

@@ -1,4 +1,4 @@
-"""The kit's stack: values read from the kit's files, their sources, and a reader that fails by name."""
+"""Kit stack reader."""
 
 import os
 import re
@@ -66,6 +66,8 @@ def test_capacitances_from_magic_at_each_cap_corner(kit):
     assert fringe == pytest.approx({"typical": 38.85, "high": 44.91, "low": 34.65})
     assert overlap == pytest.approx({"typical": 68.33, "high": 115.0, "low": 48.7})
     assert kit["met4"].area_cap["typical"].value / stack.AF_PER_UM2 == pytest.approx(8.42)
+    onto, under = kit.overlap_fringe["typical"]
+    assert (onto.value / stack.AF_PER_UM, under.value / stack.AF_PER_UM) == pytest.approx((82.82, 46.98))
     assert kit["met5"].fringe_cap["high"].source.endswith("defaultperimeter allm5 metal5 under variants (hrhc),(lrhc)")
 
 
@@ -183,8 +185,12 @@ def test_missing_file_fails_naming_it(copied_kit, relative):
 @pytest.mark.parametrize("relative, old, new, says", [
     (stack.MAGIC_TECH.format(pdk="sky130A"), "height allm5	     5.3711 1.26", "height allm5	     5.3711 thick",
      "height allm5: 'thick' is not a number"),
+    (stack.MAGIC_TECH.format(pdk="sky130A"), "height allm5	     5.3711 1.26", "height allm5	     5.3711 1.26u",
+     "height allm5: '1.26u' is not a number"),
     (stack.MAGIC_TECH.format(pdk="sky130A"), "defaultperimeter   allm5 metal5 38.85", "defaultperimeter   allm5 metal5",
      "defaultperimeter allm5 metal5 under variants"),
+    (stack.MAGIC_TECH.format(pdk="sky130A"), "defaultsideoverlap allm5 metal5 allm4 metal4 82.82",
+     "defaultsideoverlap allm5 metal5 allm4 metal4 82.82m", "'82.82m' is not a number"),
     (stack.COMBINED_PARAMETERS["low"], "{0.0275+corner_factor*-0.005500000000000001}", "{0.0275-0.0055}",
      "sw_sky130_fd_pr__res_generic_m5_rs: '{0.0275-0.0055}' is not a number"),
     (stack.COMBINED_MODELS, 'dw = {"-sw_m5_dw/2-m5_dw/2"}', 'dw = {"-sw_m5_dw-m5_dw/2"}',

@@ -1,13 +1,20 @@
 * AC bench of the spiral's pi model, the second simulation of its figures.
-* Port A is driven with 1 V, port B is held at 0 V and SUB is grounded, so that
-* Y11 = -i(VA), Y21 = -i(VB) and the series branch is -1/Y21 = 1/i(VB).
+* X1 is driven at A with 1 V and held at 0 V at B, so that Y11 = -i(VA),
+* Y21 = -i(VB) and the series branch is -1/Y21 = 1/i(VB). X2 is driven at B
+* and held at A, so that each end's shunt to SUB is read: Y11 + Y21 at A,
+* Y22 + Y12 at B.
 .include spiral_pi.spice
 X1 A B 0 spiral_pi
 VA A 0 dc 0 ac 1
 VB B 0 dc 0
+X2 C D 0 spiral_pi
+VC C 0 dc 0
+VD D 0 dc 0 ac 1
 .control
 ac dec 1000 1e6 2e11
 let f = real(frequency)
+
+* Series inductance, Q at A with B shorted, and the self-resonance
 let zser = 1 / i(VB)
 let lser = imag(zser) / (2 * pi * f)
 let zin = -1 / i(VA)
@@ -16,5 +23,17 @@ let imy11 = imag(-i(VA))
 meas ac ls_10meg find lser at=1e7
 meas ac q_1meg find q at=1e6
 meas ac srf when imy11=0 rise=1
+
+* Shunt admittance of each end at 1 GHz
+let ysha = -(i(VA) + i(VB))
+let yshb = -(i(VD) + i(VC))
+let ysha_re = real(ysha)
+let ysha_im = imag(ysha)
+let yshb_re = real(yshb)
+let yshb_im = imag(yshb)
+meas ac ysha_re_1g find ysha_re at=1e9
+meas ac ysha_im_1g find ysha_im at=1e9
+meas ac yshb_re_1g find yshb_re at=1e9
+meas ac yshb_im_1g find yshb_im at=1e9
 .endc
 .end
