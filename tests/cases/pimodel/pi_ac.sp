@@ -1,20 +1,19 @@
-* AC bench of the spiral's pi model, the second simulation of its figures.
-* X1 is driven at A with 1 V and held at 0 V at B, so that Y11 = -i(VA),
-* Y21 = -i(VB) and the series branch is -1/Y21 = 1/i(VB). X2 is driven at B
-* and held at A, so that each end's shunt to SUB is read: Y11 + Y21 at A,
-* Y22 + Y12 at B.
+* Pi model AC bench
 .include spiral_pi.spice
+
+* Drive X1 at A with B held, and X2 at B with A held
 X1 A B 0 spiral_pi
 VA A 0 dc 0 ac 1
 VB B 0 dc 0
 X2 C D 0 spiral_pi
 VC C 0 dc 0
 VD D 0 dc 0 ac 1
+
 .control
 ac dec 1000 1e6 2e11
 let f = real(frequency)
 
-* Series inductance, Q at A with B shorted, and the self-resonance
+* A source's current flows into its + node, so Y11 = -i(VA) and Y21 = -i(VB)
 let zser = 1 / i(VB)
 let lser = imag(zser) / (2 * pi * f)
 let zin = -1 / i(VA)
@@ -24,7 +23,7 @@ meas ac ls_10meg find lser at=1e7
 meas ac q_1meg find q at=1e6
 meas ac srf when imy11=0 rise=1
 
-* Shunt admittance of each end at 1 GHz
+* Read each end's shunt to SUB, Y11 + Y21 at A and Y22 + Y12 at B
 let ysha = -(i(VA) + i(VB))
 let yshb = -(i(VD) + i(VC))
 let ysha_re = real(ysha)
