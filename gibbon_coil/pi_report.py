@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from gibbon_coil import pimodel, stack, study
+from gibbon_coil import pimodel, stack
+from gibbon_coil.study_report import markdown
 
 UM = stack.UM
 NH = 1e-9
@@ -17,12 +18,6 @@ TOUCHSTONE_STEP = 50e6
 def touchstone_frequencies():
     steps = int(round(pimodel.TOUCHSTONE_STOP / TOUCHSTONE_STEP))
     return np.concatenate(([pimodel.TOUCHSTONE_START], np.arange(1, steps + 1) * TOUCHSTONE_STEP))
-
-
-def markdown(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
 
 
 def shape_text(spiral):
