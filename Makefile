@@ -32,7 +32,7 @@ PAPER = $(REFERENCES)/methodology-series-inductance-cmos-inductors.txt
 # need,TOOL: stop here, in one line, when TOOL is not on PATH.
 need = @command -v $(1) >/dev/null 2>&1 || { echo "missing tool: $(1) (needed by make $@)" >&2; exit 127; }
 
-.PHONY: all netlist devices layout digest signoff extract test pytest demo venv datasheet probes clean study study-doc tables pi pi-doc
+.PHONY: all netlist devices layout digest signoff extract test pytest demo venv datasheet probes clean study study-doc tables pi pi-doc topology topology-short
 all: layout
 
 # xschem wants a .xschem folder in HOME; CI's HOME may be empty.
@@ -101,6 +101,18 @@ pi: venv
 pi-doc: venv
 	$(VENV)/bin/gibbon-coil pi $(PI_SPIRAL) --out build/pi --doc doc/pimodel.md --commit "$$($(call doc_commit,doc/pimodel.md))"
 
+# The topology study on the extracted mux: every arrangement, the windows and the variants, and doc/topology.md.
+# It runs some 1300 ngspice decks, about 40 minutes on 8 cores.
+topology: venv extract
+	$(call need,ngspice)
+	$(VENV)/bin/gibbon-coil topology --form full --out build/topology --doc doc/topology.md \
+	  --commit "$$($(call doc_commit,doc/topology.md))"
+
+# The study's short form, which CI runs: the termination spiral on a coarse grid at every corner and level.
+topology-short: venv extract
+	$(call need,ngspice)
+	$(VENV)/bin/gibbon-coil topology --form short --out build/topology-short --doc build/topology-short/topology.md
+
 # Rewrite the package's copy of the paper's tables from a copy of the paper.
 tables: venv
 	@test -n "$(REFERENCES)" || { echo "make tables needs REFERENCES=FOLDER, the folder of the paper's copy" >&2; exit 1; }
@@ -139,6 +151,7 @@ $(VENV)/.done: pyproject.toml
 test: venv netlist layout extract
 	$(call need,ngspice)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python -m pytest -q
+	$(MAKE) --no-print-directory topology-short
 	$(MAKE) --no-print-directory signoff
 
 # The main job on the embedded default: the inductance-model study, the pi model of the default spiral,

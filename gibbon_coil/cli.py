@@ -96,6 +96,42 @@ def pi_command(args):
     return 0
 
 
+def topology_command(args):
+    import os
+
+    from gibbon_coil import greenhouse, stack, topology, topology_report
+
+    grid = topology_report.FORMS[args.form]
+    try:
+        corners = topology.spec_corners(args.spec)
+        limits = topology.spec_limits(args.spec)
+        stack_values = stack.read(args.kit)
+        materials = stack.resistor_materials(args.kit)
+        model = study.chosen_closed_form(study.range_agreement(greenhouse.layers(stack_values)))
+        if not Path(args.extracted).is_file():
+            raise topology.TopologyError(f"missing extraction: {args.extracted} (run make extract)")
+        settings = topology.Settings(Path(args.out), Path(args.extracted),
+                                     os.environ.get("PDK_ROOT") or "", model, args.workers or os.cpu_count() or 1)
+        if not settings.pdk_root:
+            raise topology.TopologyError("PDK_ROOT is not set: the decks include the kit's models under it")
+        topology.clean(settings.out)
+        results = topology_report.run(grid, settings, materials, corners, limits)
+    except (topology.TopologyError, stack.StackError, study.StudyError, ShapeError) as error:
+        print(f"gibbon-coil topology: {error}", file=sys.stderr)
+        return 1
+    topology_report.print_results(results)
+    try:
+        written = topology_report.write_csv(results, args.out)
+        print(f"\ntopology: wrote {', '.join(str(path) for path in written)}")
+        if args.doc:
+            Path(args.doc).write_text(topology_report.doc_text(results, args.commit, grid, materials))
+            print(f"topology: wrote {args.doc}")
+    except OSError as error:
+        print(f"gibbon-coil topology: cannot write: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gibbon-coil")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -122,8 +158,20 @@ def main(argv=None):
     pi.add_argument("--out", default="build/pi", help="folder for the subcircuit, Touchstone file and plot")
     pi.add_argument("--doc", help="write the pi model's document here")
     pi.add_argument("--commit", default="with no commit named", help="the commit that the document names")
+    topology = commands.add_parser("topology", help="where the spiral and the termination go, on the extracted mux")
+    topology.add_argument("--form", choices=("full", "short"), default="full",
+                          help="full: every arrangement, the windows and the variants; short: the termination "
+                          "spiral on a coarse grid (default full)")
+    topology.add_argument("--extracted", default="build/extracted/tgmux2.spice", help="the extracted tgmux2")
+    topology.add_argument("--spec", default="signoff/coilpad.limits.toml", help="the specification: corners and rows")
+    topology.add_argument("--kit", default="sky130", help="the kit read under PDK_ROOT")
+    topology.add_argument("--workers", type=int, help="ngspice runs at once (default: the machine's cores)")
+    topology.add_argument("--out", default="build/topology", help="folder for the decks and the CSV tables")
+    topology.add_argument("--doc", help="write the study's document here")
+    topology.add_argument("--commit", default="with no commit named", help="the commit that the document names")
     args = parser.parse_args(argv)
-    return study_command(args) if args.command == "study" else pi_command(args)
+    commands_run = {"study": study_command, "pi": pi_command, "topology": topology_command}
+    return commands_run[args.command](args)
 
 
 if __name__ == "__main__":

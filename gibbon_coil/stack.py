@@ -309,3 +309,56 @@ def read(kit="sky130", pdk_root=None):
                             _extract_value(tech, section, f"defaultsideoverlap {under} {over}", cap, AF_PER_UM))
                       for cap in CORNERS}
     return Stack(kit, root, metals, overlap, overlap_fringe)
+
+
+# The termination's resistor materials in the combined set: the kit device, the text that its
+# element or model must hold, its sheet-resistance parameter and its temperature coefficients
+RESISTOR_MATERIALS = {
+    "poly": ("sky130_fd_pr__res_generic_po", "tc1 = {tc1rsgpu} tc2 = {tc2rsgpu}", "sw_rp1", "tc1rsgpu", "tc2rsgpu"),
+    "ndiff": ("sky130_fd_pr__res_generic_nd", ".model rndiff r tc1 = {tc1rsn} tc2 = {tc2rsn} rsh = {sw_rdn}",
+              "sw_rdn", "tc1rsn", "tc2rsn"),
+    "pdiff": ("sky130_fd_pr__res_generic_pd", ".model rpdiff r tc1 = {tc1rsp} tc2 = {tc2rsp} rsh = {sw_rdp}",
+              "sw_rdp", "tc1rsp", "tc2rsp"),
+}
+
+
+@dataclass(frozen=True)
+class Material:
+    """A resistor material's sheet resistance at each corner and its temperature coefficients."""
+
+    name: str
+    device: str
+    sheet: dict  # corner -> Value, ohm per square
+    tc1: Value
+    tc2: Value
+    tnom: Value
+
+    def sheet_at(self, corner, temp):
+        d_t = temp - self.tnom.value
+        return self.sheet[corner].value * (1 + self.tc1.value * d_t + self.tc2.value * d_t ** 2)
+
+    def factor(self, corner, temp):
+        """A resistor's value at a corner and temperature over its value at the typical corner and 27 C."""
+        return self.sheet_at(corner, temp) / self.sheet_at("typical", NGSPICE_TNOM)
+
+
+def resistor_materials(kit="sky130", pdk_root=None):
+    """The termination's materials from the combined set under PDK_ROOT, by name; StackError names a gap."""
+    if kit not in KITS:
+        raise StackError(f"unknown kit {kit!r}: this reader knows {', '.join(sorted(KITS))}")
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise StackError("PDK_ROOT is not set: the resistors are read from the kit's files under it")
+    root = str(Path(pdk_root) / KITS[kit])
+    models = KitFile(root, COMBINED_MODELS)
+    text = " ".join(" ".join(line.split()) for line in models.lines)
+    materials = {}
+    for name, (device, form, sheet_name, tc1_name, tc2_name) in RESISTOR_MATERIALS.items():
+        # Take the coefficients only where the device's own lines name them
+        if form not in text:
+            raise StackError(f"{models.where(device)}: no line holds {form!r}, the form that this reader takes")
+        sheet = {corner: _spice_param(KitFile(root, COMBINED_PARAMETERS[corner]), sheet_name) for corner in CORNERS}
+        tnom = Value(NGSPICE_TNOM, "ngspice's default, since the device names no reference that ngspice takes")
+        materials[name] = Material(name, device, sheet, _spice_param(models, tc1_name), _spice_param(models, tc2_name),
+                                   tnom)
+    return materials

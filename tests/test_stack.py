@@ -210,3 +210,67 @@ def test_stated_values_name_a_source_and_hold_their_value_in_range():
     for name, value in stack.STATED.items():
         assert value.low <= value.value <= value.high, name
         assert len(value.source) > 40, name
+
+
+MATERIAL_DECK = """* the kit's poly and diffusion resistors beside the termination's factors
+.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include {kit}/libs.tech/combined/continuous/parameters_res_{res}.spice
+.include {kit}/libs.tech/combined/continuous/parameters_fet_tt.spice
+.include {kit}/libs.tech/combined/continuous/models_diodes.spice
+.include {kit}/libs.tech/combined/continuous/models_resistors.spice
+.include {kit}/libs.tech/combined/continuous/models_global.spice
+.temp {temp}
+Xpo a 0 sky130_fd_pr__res_generic_po w=10 l=7.3
+Xnd b 0 0 sky130_fd_pr__res_generic_nd w=10 l=3
+Xpd c 0 w sky130_fd_pr__res_generic_pd w=10 l=2
+Vpo a 0 1
+Vnd b 0 1
+Vpd c 0 1
+Vw w 0 3.3
+.control
+op
+let poly = -1/i(Vpo)
+let ndiff = -1/i(Vnd)
+let pdiff = -1/i(Vpd)
+print poly
+print ndiff
+print pdiff
+.endc
+.end
+"""
+
+
+def material_resistances(tmp_path, res, temp):
+    deck = tmp_path / f"materials_{res}_{temp}.sp"
+    deck.write_text(MATERIAL_DECK.format(kit=KIT, res=res, temp=temp))
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=120,
+                         env={**os.environ, "OMP_NUM_THREADS": "1"})
+    found = dict(re.findall(r"^(poly|ndiff|pdiff) = ([-+0-9.e]+)$", run.stdout, re.MULTILINE))
+    assert set(found) == {"poly", "ndiff", "pdiff"}, run.stdout + run.stderr
+    return {name: float(value) for name, value in found.items()}
+
+
+@pytest.mark.parametrize("res, temp", [("high", 125), ("low", -40), ("high", -40), ("low", 125)])
+def test_termination_materials_against_ngspice_on_the_kit_resistors(tmp_path, res, temp):
+    # A second simulation: each kit resistor at the corner over itself at the typical corner and 27 C
+    materials = stack.resistor_materials("sky130", str(PDK_ROOT))
+    nominal = material_resistances(tmp_path, "nom", 27)
+    corner = material_resistances(tmp_path, res, temp)
+    for name, value in corner.items():
+        ours = materials[name].factor(res, temp)
+        print(f"{name} at res {res}, {temp} C: ngspice {value:.4f} / {nominal[name]:.4f} ohm = "
+              f"{value / nominal[name]:.5f}; stack {ours:.5f}")
+        assert value / nominal[name] == pytest.approx(ours, rel=0.002)
+
+
+def test_a_material_whose_coefficients_moved_stops(copied_kit):
+    edit(copied_kit / "sky130A" / stack.COMBINED_MODELS, "tc1 = {tc1rsn} tc2 = {tc2rsn}", "tc1 = {tc1rsp} tc2 = {tc2rsn}")
+    with pytest.raises(stack.StackError, match="res_generic_nd: no line holds"):
+        stack.resistor_materials("sky130", str(copied_kit))
+
+
+def test_a_garbled_sheet_resistance_stops(copied_kit):
+    edit(copied_kit / "sky130A" / stack.COMBINED_PARAMETERS["high"], "sw_rp1 = {48.2+corner_factor*7.399999999999999}",
+         "sw_rp1 = {48.2+corner_factor*seven}")
+    with pytest.raises(stack.StackError, match="sw_rp1"):
+        stack.resistor_materials("sky130", str(copied_kit))

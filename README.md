@@ -117,6 +117,32 @@ w 6 um (d_out 160 um, 5 turns, w 6 um, s 1.6 um), and `make pi-doc` rewrites
 | `stack` | the kit's constants of met5 and met4, each with its source; the stated ones with their ranges |
 | `pimodel`, `pi_report` | the elements, the two-port and its figures; the table, the subcircuit, the Touchstone file, the plot and `doc/pimodel.md` |
 
+## The topology study
+
+    gibbon-coil topology [--form full|short] [--extracted FILE] [--workers N] [--out DIR] [--doc FILE --commit TEXT]
+
+It decides where the spiral and the 50 ohm termination sit before the pad cell
+is drawn. For each arrangement (the termination spiral, from PAD through the
+spiral, RT and MT to VT; a series spiral with the termination at the pad,
+behind the spiral, or split between the pad and the mux output; and a bridged
+T-coil as a reference) it writes one ngspice deck a corner and pad level,
+holding the extracted `tgmux2` (`make extract`), a pad capacitance, the pi
+model of each candidate spiral at that corner, and RT with its material's
+corner spread and temperature coefficient from the kit, and scores bandwidth,
+bandwidth gain and S11 as the specification's rows define them, over the nine
+corners, five pad levels and both mux states. The full form (`make topology`,
+about an hour on 8 cores) also finds the pad's capacitance window, the
+termination window, the resistor material and the mux and switch sizes, and
+writes `doc/topology.md`; the short form (`make topology-short`, which CI
+runs) scores the termination spiral on a coarse grid. A missing extraction,
+tool or kit file, an ngspice run that fails and a garbled line of its output
+stop it with one line and status 1. Where no candidate holds every row, it
+still keeps the best by a stated rule, says which rows fail, and exits 0.
+
+| module | does |
+|---|---|
+| `topology`, `topology_report` | the decks, their runs and figures, the passes of the study; the tables in `build/topology/` and `doc/topology.md` |
+
 ## The flow
 
     make netlist   xschem -n -s -q -x (the kit's xschemrc)     build/netlist/*.spice, build/benches/*.spice
@@ -132,6 +158,8 @@ w 6 um (d_out 160 um, 5 turns, w 6 um, s 1.6 um), and `make pi-doc` rewrites
     make pi        gibbon-coil pi (the default spiral)        build/pi/spiral_pi.spice, spiral.s2p, q.png
     make pi-doc    gibbon-coil pi --doc                        doc/pimodel.md
     make tables    python -m gibbon_coil.paper                 gibbon_coil/data/paper_tables.toml (REFERENCES=FOLDER, the paper's folder)
+    make topology  gibbon-coil topology --form full --doc      build/topology/*.csv, doc/topology.md
+    make topology-short  gibbon-coil topology --form short     build/topology-short/ (run by make test)
 
 ## Folders
 
@@ -142,4 +170,4 @@ w 6 um (d_out 160 um, 5 turns, w 6 um, s 1.6 um), and `make pi-doc` rewrites
 limits and `pending`; `tests/` with `cases/` (inputs the project writes),
 `fixtures/` (files taken from elsewhere) and `faults/` (planted-bug patches);
 `probes/` short simulations that answered review cases; `doc/` the datasheet,
-the study, the pi model and the review table. `build/` is never committed.
+the study, the pi model, the topology study and the review table. `build/` is never committed.
