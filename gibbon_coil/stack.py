@@ -280,16 +280,22 @@ def _rc_resistance(root, layer):
                       Value(_number(tnom_text, tnom_where), tnom_where))
 
 
-def read(kit="sky130", pdk_root=None):
-    """The stack of `kit` from its files under PDK_ROOT; StackError names what is missing or garbled."""
+def kit_root(kit, pdk_root, what):
+    """The kit's folder under PDK_ROOT; StackError for an unknown kit or a missing folder."""
     if kit not in KITS:
         raise StackError(f"unknown kit {kit!r}: this reader knows {', '.join(sorted(KITS))}")
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
-        raise StackError("PDK_ROOT is not set: the stack is read from the kit's files under it")
+        raise StackError(f"PDK_ROOT is not set: {what} read from the kit's files under it")
     root = str(Path(pdk_root) / KITS[kit])
     if not Path(root).is_dir():
         raise StackError(f"missing kit folder: {root}")
+    return root
+
+
+def read(kit="sky130", pdk_root=None):
+    """The stack of `kit` from its files under PDK_ROOT; StackError names what is missing or garbled."""
+    root = kit_root(kit, pdk_root, "the stack is")
     tech = KitFile(root, MAGIC_TECH.format(pdk=KITS[kit]))
     section = _extract_section(tech)
     metals = {}
@@ -324,32 +330,20 @@ RESISTOR_MATERIALS = {
 
 @dataclass(frozen=True)
 class Material:
-    """A resistor material's sheet resistance at each corner and its temperature coefficients."""
+    """A resistor material: the kit device and its sheet resistance (no width correction is taken)."""
 
     name: str
     device: str
-    sheet: dict  # corner -> Value, ohm per square
-    tc1: Value
-    tc2: Value
-    tnom: Value
-
-    def sheet_at(self, corner, temp):
-        d_t = temp - self.tnom.value
-        return self.sheet[corner].value * (1 + self.tc1.value * d_t + self.tc2.value * d_t ** 2)
+    resistance: Resistance
 
     def factor(self, corner, temp):
         """A resistor's value at a corner and temperature over its value at the typical corner and 27 C."""
-        return self.sheet_at(corner, temp) / self.sheet_at("typical", NGSPICE_TNOM)
+        return self.resistance.sheet_at(corner, temp) / self.resistance.sheet_at("typical", NGSPICE_TNOM)
 
 
 def resistor_materials(kit="sky130", pdk_root=None):
     """The termination's materials from the combined set under PDK_ROOT, by name; StackError names a gap."""
-    if kit not in KITS:
-        raise StackError(f"unknown kit {kit!r}: this reader knows {', '.join(sorted(KITS))}")
-    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise StackError("PDK_ROOT is not set: the resistors are read from the kit's files under it")
-    root = str(Path(pdk_root) / KITS[kit])
+    root = kit_root(kit, pdk_root, "the resistors are")
     models = KitFile(root, COMBINED_MODELS)
     text = " ".join(" ".join(line.split()) for line in models.lines)
     materials = {}
@@ -359,6 +353,6 @@ def resistor_materials(kit="sky130", pdk_root=None):
             raise StackError(f"{models.where(device)}: no line holds {form!r}, the form that this reader takes")
         sheet = {corner: _spice_param(KitFile(root, COMBINED_PARAMETERS[corner]), sheet_name) for corner in CORNERS}
         tnom = Value(NGSPICE_TNOM, "ngspice's default, since the device names no reference that ngspice takes")
-        materials[name] = Material(name, device, sheet, _spice_param(models, tc1_name), _spice_param(models, tc2_name),
-                                   tnom)
+        materials[name] = Material(name, device, Resistance(sheet, {}, _spice_param(models, tc1_name),
+                                                            _spice_param(models, tc2_name), tnom))
     return materials

@@ -39,10 +39,14 @@ def need(path, how):
         pytest.fail(f"{path} is missing: {how}", pytrace=False)
 
 
-def ngspice(folder, deck):
-    """Run deck in folder; return every `name = number` that it prints. Any error fails the test."""
+def ngspice(folder, deck, spiceinit=SPICEINIT):
+    """Run deck in folder; return every `name = number` that it prints. Any error fails the test.
+
+    With spiceinit None the deck runs as the topology study runs its own, with no .spiceinit.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    if spiceinit is not None:
+        (folder / ".spiceinit").write_text(spiceinit)
     (folder / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     log = result.stdout + result.stderr

@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from gibbon_coil import stack, topology as T
+from test_handcalc import ngspice as run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "tgmux2.spice"
@@ -48,16 +49,7 @@ def candidate(nanohenry):
 
 
 def ngspice(folder, deck):
-    """Run a deck in its own folder; the `name = number` lines that it prints."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
-    if done.returncode != 0 or errors:
-        pytest.fail(f"ngspice failed in {folder}: {(errors or [f'exit {done.returncode}'])[0]}", pytrace=False)
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)\s*$", log, re.M)}
+    return run_ngspice(folder, deck, spiceinit=None)
 
 
 @functools.cache
