@@ -102,7 +102,7 @@ pi-doc: venv
 	$(VENV)/bin/gibbon-coil pi $(PI_SPIRAL) --out build/pi --doc doc/pimodel.md --commit "$$($(call doc_commit,doc/pimodel.md))"
 
 # The topology study on the extracted mux: every arrangement, the windows and the variants, and doc/topology.md.
-# It runs some 1300 ngspice decks, about 40 minutes on 8 cores.
+# It runs some 1500 ngspice decks, about 35 minutes on 8 cores.
 topology: venv extract
 	$(call need,ngspice)
 	$(VENV)/bin/gibbon-coil topology --form full --out build/topology --doc doc/topology.md \

@@ -51,8 +51,8 @@ FULL = Grid(
               T.Circuit("termination", mt_units=8)),
     variant_inductances=(3, 4, 5, 6, 7), variant_rt=_steps(20, 40, 5))
 
-SHORT = Grid("short", ("termination",), widths={"termination": (6,)}, inductances={"termination": (4, 5, 6)},
-             rt={"termination": (22.5, 25, 27.5, 30)})
+SHORT = Grid("short", ("termination",), widths={"termination": (12,)}, inductances={"termination": (4, 5, 6)},
+             rt={"termination": (25, 27.5, 30, 32.5)})
 FORMS = {"full": FULL, "short": SHORT}
 
 
@@ -121,6 +121,11 @@ def _rows_of(evaluated, circuit):
             if c == circuit and candidate.l_scale == 1.0}
 
 
+def scaled_holds(evaluated, circuit, candidate, scale, limits):
+    found = evaluated.get((circuit, replace(candidate, l_scale=scale)))
+    return found is not None and found[1].holds(limits)
+
+
 def near_best(rows, limits):
     """The held candidates within NEAR_BEST of the best held gain, which the Ls margin runs take."""
     held = {c: r for c, r in rows.items() if r.holds(limits)}
@@ -162,16 +167,22 @@ def run(grid, settings, materials, corners, limits, progress=print):
     progress(f"topology: pass 1, the {grid.name} grid of {', '.join(grid.arrangements)}")
     evaluated, decks = evaluate(batches, settings, materials, corners, progress)
 
-    # Hold the near-best at 0.9 and 1.1 times Ls
-    margin = {}
-    for name in grid.arrangements:
-        if name == "tcoil":
-            continue
-        near = near_best(_rows_of(evaluated, circuits[name]), limits)
-        if near:
-            margin[circuits[name]] = [replace(c, l_scale=s) for c in near for s in T.L_SCALES]
-    if margin:
-        progress(f"topology: pass 2, the Ls margin of {sum(len(v) for v in margin.values()) // 2} candidates")
+    # Hold the near-best at 0.9 and 1.1 times Ls, down the ranking until one holds at every scale
+    tried = {name: set() for name in grid.arrangements if name != "tcoil"}
+    for round_number in range(1, len(evaluated) + 1):
+        margin = {}
+        for name, done in tried.items():
+            rows = _rows_of(evaluated, circuits[name])
+            if any(all(scaled_holds(evaluated, circuits[name], c, s, limits) for s in T.L_SCALES) for c in done):
+                continue
+            near = near_best({c: r for c, r in rows.items() if c not in done}, limits)
+            done.update(near)
+            if near:
+                margin[circuits[name]] = [replace(c, l_scale=s) for c in near for s in T.L_SCALES]
+        if not margin:
+            break
+        progress(f"topology: pass 2, round {round_number}: the Ls margin of "
+                 f"{sum(len(v) for v in margin.values()) // len(T.L_SCALES)} candidates")
         found, count = evaluate(margin, settings, materials, corners, progress)
         evaluated.update(found)
         decks += count
@@ -489,18 +500,23 @@ def variant_rows(results):
 
 
 def switch_text(results):
-    """Which switch sizes hold every row, beside the one that the passes ran."""
+    """Which switch sizes hold every row, beside the one that the passes ran, and why that one stays."""
     default = results.circuits[results.chosen].mt_units
-    held = {default} if results.picks[results.chosen].held else set()
-    held |= {circuit.mt_units for circuit, (_, ok, _) in results.variants.items() if ok and circuit.mux == "extracted"}
-    if not held:
+    sizes = {circuit.mt_units: rows for circuit, (_, ok, rows) in results.variants.items()
+             if ok and circuit.mux == "extracted"}
+    if results.picks[results.chosen].held:
+        sizes[default] = results.picks[results.chosen].rows
+    if not sizes:
         return "No switch size of the grid holds every row."
-    smallest = min(held)
-    if smallest == default:
-        return (f"The study keeps MT at {default} units, the smallest switch of the grid whose kept candidate holds "
-                f"every row, because the switch's off current is pad current when the termination is off.")
-    return (f"A switch of {smallest} units also holds every row on the variant grid, where the passes above ran "
-            f"{default} units; this run keeps {default} units.")
+    margins = ", ".join(f"{units} units {rows.gain - results.limits.gain:+.3f}x" for units, rows in sorted(sizes.items()))
+    leaking = all(current * 1e9 > results.limits.leakage_na for current, _ in results.leakage.values())
+    text = (f"The sizes that hold every row, with their gain margins: {margins}. The passes above ran MT at "
+            f"{default} units, and this run keeps that size.")
+    if leaking:
+        text += (" Every size leaks more than the pad_leakage row allows (next section), so the switch's size "
+                 "does not settle the leakage: the pad cell must stop that current by other means, and the size "
+                 "is set by the gain margin against the off current, which grows in proportion.")
+    return text
 
 
 def leakage_rows(results):

@@ -386,3 +386,30 @@ def test_switch_off_current_against_its_devices_alone(tmp_path, corners):
     print(f"sf_hot: n {float(found['n_off']) * 1e9:.2f} nA and p {float(found['p_off']) * 1e9:.2f} nA alone; "
           f"two gates {gates * 1e9:.2f} nA")
     assert gates == pytest.approx(2 * alone, rel=0.05)
+
+
+def test_the_ls_margin_goes_down_the_ranking_until_one_holds(monkeypatch, corners):
+    # A and B lead on gain and fail at 1.1 times Ls; C, 0.1x behind, holds at all three scales
+    nominal = {candidate(20): rows_with(gain=1.50), candidate(22.5): rows_with(gain=1.48),
+               candidate(30): rows_with(gain=1.40), candidate(40): rows_with(gain=1.25)}
+    failing = {20, 22.5}
+    rounds = []
+
+    def evaluate(batches, settings, materials, corners, progress):
+        (items,) = batches.values()
+        circuit = next(iter(batches))
+        if all(c.l_scale == 1.0 for c in items):
+            return {(circuit, c): ({}, nominal[c]) for c in items}, 0
+        rounds.append(sorted({c.rt for c in items}))
+        return {(circuit, c): ({}, rows_with(s11=-9.5) if c.rt in failing and c.l_scale > 1 else rows_with())
+                for c in items}, 0
+
+    monkeypatch.setattr(R, "evaluate", evaluate)
+    monkeypatch.setattr(R, "candidates", lambda grid, name, model: list(nominal))
+    monkeypatch.setattr(T, "switch_leakage", lambda *args: 1e-9)
+    grid = R.Grid("test", ("termination",), widths={}, inductances={}, rt={})
+    results = R.run(grid, settings("unused"), {}, tuple(corners.values()), LIMITS, progress=lambda line: None)
+    found = results.picks["termination"]
+    print(f"margin rounds {rounds}; kept RT {found.candidate.rt}, held {found.held}")
+    assert rounds == [[20, 22.5], [30]]
+    assert (found.candidate.rt, found.held, found.top_gain.rt) == (30, True, 20)

@@ -131,7 +131,7 @@ model of each candidate spiral at that corner, and RT with its material's
 corner spread and temperature coefficient from the kit, and scores bandwidth,
 bandwidth gain and S11 as the specification's rows define them, over the nine
 corners, five pad levels and both mux states. The full form (`make topology`,
-about an hour on 8 cores) also finds the pad's capacitance window, the
+about 35 minutes on 8 cores) also finds the pad's capacitance window, the
 termination window, the resistor material and the mux and switch sizes, and
 writes `doc/topology.md`; the short form (`make topology-short`, which CI
 runs) scores the termination spiral on a coarse grid. A missing extraction,
