@@ -17,7 +17,11 @@ Greenhouse sum to choose the one for Ls; its tables and findings are in
 Wong's form with Ls from the study's chosen closed form without factors, held
 to the Greenhouse sum, the leads' Llead beside it, and the kit's stack read
 from its files, written as a SPICE subcircuit, a Touchstone file and a Q plot;
-see `doc/pimodel.md`. Then the mux `tgmux2`, from its xschem schematic through
+see `doc/pimodel.md`. The topology study (`gibbon-coil topology`), which
+scores where the spiral and the termination sit on the extracted mux with the
+pi model of each candidate, over the corners, pad levels and mux states, and
+finds the pad's capacitance window and the termination window; see
+`doc/topology.md`. Then the mux `tgmux2`, from its xschem schematic through
 Magic's device generators, a KLayout placement and routing, DRC, LVS,
 extraction, and its two benches (`ron`, `iso`) at the nine corners of the
 specification (the configuration adds the row `mux_ron_corners`, the locked
