@@ -115,14 +115,21 @@ every row that is not covered yet to a row of ``signoff/pending``.
    * - DR14: with a series spiral, S11 and the gain cannot hold together
      - high
      - The spiral moves into the termination branch (PAD, spiral, RT, MT,
-       VT). A topology study on extracted netlists confirms the placement and
-       scores the series placements beside it.
-     - Not covered yet: ``plan:topology``.
+       VT). The topology study scores it on the extracted mux with the series
+       placements, the split and a bridged T-coil beside it.
+     - ``make topology`` on commit 4e94ffa (``doc/topology.md``): the
+       termination spiral (d_out 214 um, 4 turns, w 12 um, RT 25 ohm) holds
+       every rf row at 0.9, 1.0 and 1.1 times its Ls, with a worst gain of
+       1.449x at ss_hot and S11 of -11.08 dB at ff_cold. No other placement
+       holds: the termination at the pad reaches 1.034x at S11 -10.19 dB, and
+       1.215x only where S11 is -8.98 dB; behind the spiral 0.977x; the split
+       1.112x; the T-coil 1.036x.
    * - DR15: the sizing chose L before the shape that sets its resistance
      - high
      - The sizing sweeps shapes, each with its own pi model and resistance,
        ranks by worst gain and breaks ties by area. A test ranks two shapes
-       of equal L in both orders.
+       of equal L in both orders. The topology study already scores each
+       shape with its own resistance at each corner.
      - Not covered yet: ``plan:size``.
    * - DR16: the RC-triggered clamp conducts during a fast power-up
      - medium
@@ -139,50 +146,76 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - One formula for the bench and the sizing: per corner, the lowest
        bandwidth with the spiral over the lowest without it. A test with the
        two minima at different levels, in both orders.
-     - Not covered yet: ``plan:bench:rf``.
+     - Not covered yet: ``plan:bench:rf``. The topology study takes that
+       formula, and ``tests/test_topology.py``, run with pytest on commit
+       6e5db76, holds it with the two minima at different levels in both
+       orders.
    * - DR19: the termination's 26 to 96 ohm window holds only at low frequency
      - medium
      - The window is derived per level and corner from the whole pad
-       admittance at 1 GHz, and RT and MT are sized inside it.
-     - Not covered yet: ``plan:topology``, ``plan:cell:padesd``.
+       admittance up to 1 GHz, and RT and MT are sized inside it.
+     - Not covered yet: ``plan:cell:padesd``, ``plan:topology:padesd``. The
+       window on the extracted mux is in ``doc/topology.md`` (``make
+       topology`` on commit 4e94ffa): 26 to 82 ohm at tt, and from 26.3 ohm
+       to beyond the sweep's 74 ohm at ff_cold, whose kept termination of
+       28.9 ohm is 2.6 ohm inside. RT from 22.5 to 30 ohm nominal holds every
+       row.
    * - DR20: the sizing could not see RTO or its switch
      - high
      - Where the topology study chooses a split, RTO and its switch form the
        cell ``termout``, extracted beside ``padesd`` and ``tgmux2``.
-     - Not covered yet: ``plan:topology``, which decides whether a split is
+     - ``make topology`` on commit 4e94ffa: the split reaches 1.112x at best,
+       so the study keeps the termination spiral and no ``termout`` is
        built.
    * - DR21: the termination window left out the RTO branch
      - medium
      - For a split, the window is derived with RTO, its switch and Ron in
        parallel. A test at 31 ohm with a 133 ohm branch must fail.
-     - Not covered yet: ``plan:topology``.
+     - ``make topology`` on commit 4e94ffa keeps the termination spiral, not
+       a split, so no RTO branch stands beside RT.
    * - DR22: the kit's resistor spread is larger than the split's margins
      - high
      - Every resistor in the topology study and the sizing carries its
        corner's sheet resistance and temperature coefficient.
-     - Not covered yet: ``plan:topology``.
+     - Not covered yet: ``plan:size``. In the topology study (commit 4e94ffa)
+       RT and RTO take the kit's spread of poly, n-diffusion or p-diffusion
+       (0.825 to 1.264 for poly), and ``tests/test_stack.py``, run with pytest
+       on commit 6e5db76, holds those factors to ngspice's own kit resistors
+       within 0.2 % at four corners.
    * - DR23: with a split, the gain from pad to output follows Ron and no bench reported it
      - medium
      - The ``rf`` bench prints the gain at 1 MHz at every level and corner,
        and each level's -3 dB point is taken against its own gain.
-     - Not covered yet: ``plan:bench:rf``.
+     - Not covered yet: ``plan:bench:rf``. The topology study (commit
+       4e94ffa) takes each level's -3 dB point against its own gain at 1 MHz
+       and reports that gain: 0.667 to 0.846 for the split, 2.07 dB, which is
+       not chosen, and 1.000 for the termination spiral.
    * - DR24: S11 held only with the pad's channel selected
      - medium
      - S11 is the worst over both mux states in the ``rf`` bench, the
        topology study and the sizing. A case at 35 ohm and 6 nH, deselected,
        is kept as a test.
-     - Not covered yet: ``plan:bench:rf``, ``plan:topology``.
+     - Not covered yet: ``plan:bench:rf``, ``plan:size``. The topology study
+       takes both states, and ``tests/test_topology_sims.py``, run with pytest
+       on commit 6e5db76, keeps the case at ff_cold, 0 V, 35 ohm and 6 nH:
+       deselected -11.86 dB against selected -16.20 dB.
    * - DR25: the S11 budget still described the series placement
      - medium
      - The budget is the admittance of the termination branch through the
        spiral, the pad and the mux branch, in both mux states. A
        hand-calculation test of S11 in each state.
-     - Not covered yet: ``plan:topology``.
+     - ``tests/test_topology_sims.py``, run with pytest on commit 6e5db76: at
+       ff_cold, 0 V, 35 ohm and 6 nH, a hand sum with the pi model's
+       two-port gives -16.01 and -11.85 dB against the study's -16.20 and
+       -11.86 dB, selected and deselected. A sum that takes the spiral's
+       substrate as Cox alone and leaves out the skin excess misses by 0.70
+       and 0.59 dB against 0.5 dB, a listed miss of the tests.
    * - DR26: RT was fixed before the sizing picked the spiral whose resistance it absorbs
      - medium
      - The topology study fixes the spiral's width and RT together. The
        sizing varies only the turns, spacing and outer diameter.
-     - Not covered yet: ``plan:topology``, ``plan:size``.
+     - Not covered yet: ``plan:size``. The topology study (commit 4e94ffa)
+       fixes w 12 um and RT 25 ohm.
    * - DR27: with the termination off the spiral buys nothing, and the plan did not say so
      - low
      - The datasheet gives the high-impedance bandwidth with and without the
@@ -225,7 +258,10 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - high
      - A candidate is feasible only if the rows hold at 0.9, 1.0 and 1.1
        times its Ls with the leads, in the sizing and in the topology study.
-     - Not covered yet: ``plan:size:l_tolerance``.
+     - Not covered yet: ``plan:size:l_tolerance``. The topology study on
+       commit 4e94ffa goes down its ranking until a candidate holds at all
+       three scales: its three leaders fail S11 at 1.1 times Ls, and the kept
+       one holds at 1.358x, 1.449x and 1.531x.
    * - DR31: a fixed 5 % test over a grid cannot know the width
      - medium
      - Every pi model is checked against the Greenhouse sum when it is built
