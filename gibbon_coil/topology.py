@@ -8,7 +8,7 @@ import re
 import shutil
 import subprocess
 import tomllib
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +18,6 @@ from gibbon_coil import geometry, models, pimodel, stack
 UM, NH, PF = 1e-6, 1e-9, 1e-12
 Z0 = 50.0
 LOAD = 0.5e-12
-VDD = 3.3
 LEVELS_V = (0.0, 0.825, 1.65, 2.475, 3.3)
 
 # The AC sweep of every run: 1 MHz to 20 GHz, 50 points a decade; S11 is judged up to 1 GHz
@@ -30,7 +29,7 @@ FREQUENCY = np.logspace(math.log10(SWEEP_START), math.log10(SWEEP_STOP),
 # ngspice prints the frequency to 9 significant digits
 FREQUENCY_TOL = 1e-6
 
-# The sizing's rules: near ties in gain go to the lesser peaking, and the Ls margin
+# The rules that the sizing shares: near ties in gain go to the lesser peaking, and the Ls margin
 GAIN_TIE = 0.02
 L_SCALES = (0.9, 1.1)
 NEAR_BEST = 0.05

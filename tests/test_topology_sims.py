@@ -3,9 +3,7 @@
 import functools
 import math
 import os
-import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
