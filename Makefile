@@ -8,8 +8,8 @@ PYTHON     ?= python3
 XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 VENV       := .venv
-CELLS      := tgmux2
-BENCHES    := ron iso
+CELLS      := tgmux2 padesd
+BENCHES    := ron iso leak pad
 export PDK_ROOT PDK
 
 # The commit that a signoff run judges, kept beside its run folder (signoff empties that folder),
@@ -32,7 +32,7 @@ PAPER = $(REFERENCES)/methodology-series-inductance-cmos-inductors.txt
 # need,TOOL: stop here, in one line, when TOOL is not on PATH.
 need = @command -v $(1) >/dev/null 2>&1 || { echo "missing tool: $(1) (needed by make $@)" >&2; exit 127; }
 
-.PHONY: all netlist devices layout digest signoff extract test pytest demo venv datasheet probes clean study study-doc tables pi pi-doc topology topology-short
+.PHONY: all netlist devices layout digest signoff extract test pytest demo venv datasheet probes clean study study-doc tables pi pi-doc topology topology-short esd-check
 all: layout
 
 # xschem wants a .xschem folder in HOME; CI's HOME may be empty.
@@ -52,7 +52,7 @@ build/benches/%.spice: xschem/%.sch $(CELLS:%=xschem/%.sym)
 	  -o $(CURDIR)/build/benches -N $*.spice $*.sch
 	@grep -q '^\.control' $@ || { echo "xschem wrote no .control block in $@" >&2; rm -f $@; exit 1; }
 
-devices: build/devices/tgmux2.done
+devices: $(CELLS:%=build/devices/%.done)
 build/devices/%.done: build/netlist/%.spice layout/devices.tcl
 	$(call need,magic)
 	@mkdir -p build/devices
@@ -79,11 +79,12 @@ signoff: netlist layout
 	$(call need,ngspice)
 	$(call need,netgen)
 	@$(RUN_COMMIT)
-	signoff run signoff/coilpad.toml
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/coilpad.toml
 
 # doc/datasheet.md from the last signoff run (run make signoff first); the file names that run.
 datasheet: venv
-	$(VENV)/bin/python -m gibbon_coil.datasheet --run build/signoff/coilpad --out doc/datasheet.md
+	$(VENV)/bin/python -m gibbon_coil.datasheet --run build/signoff/coilpad --out doc/datasheet.md \
+	  $(CELLS:%=--cell %)
 
 # The inductance-model study on the embedded default, the reference paper's four inductors.
 study: venv
@@ -107,6 +108,10 @@ topology: venv extract
 	$(call need,ngspice)
 	$(VENV)/bin/gibbon-coil topology --form full --out build/topology --doc doc/topology.md \
 	  --commit "$$($(call doc_commit,doc/topology.md))"
+
+# The ESD sizing rule on padesd's schematic: the four zap paths and the current budgets.
+esd-check: venv build/netlist/padesd.spice
+	$(VENV)/bin/gibbon-coil esd-check build/netlist/padesd.spice
 
 # The study's short form, which CI runs: the termination spiral on a coarse grid at every corner and level.
 topology-short: venv extract
@@ -151,6 +156,7 @@ $(VENV)/.done: pyproject.toml
 test: venv netlist layout extract
 	$(call need,ngspice)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python -m pytest -q
+	$(MAKE) --no-print-directory esd-check
 	$(MAKE) --no-print-directory topology-short
 	$(MAKE) --no-print-directory signoff
 

@@ -132,6 +132,20 @@ def topology_command(args):
     return 0
 
 
+def esd_check_command(args):
+    import os
+
+    from gibbon_coil import esd, stack
+
+    try:
+        report = esd.check(args.netlist, args.kit, os.environ.get("PDK_ROOT") or esd.PDK_ROOT, args.spec)
+    except (esd.EsdError, stack.StackError) as error:
+        print(f"gibbon-coil esd-check: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(esd.report_lines(report)))
+    return 0 if report.passed else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gibbon-coil")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -169,8 +183,16 @@ def main(argv=None):
     topology.add_argument("--out", default="build/topology", help="folder for the decks and the CSV tables")
     topology.add_argument("--doc", help="write the study's document here")
     topology.add_argument("--commit", default="with no commit named", help="the commit that the document names")
+    esd_check = commands.add_parser("esd-check", help="the ESD sizing rule of padesd: the four zap paths against "
+                                    "their limits, and the current budgets of the diodes and the clamp")
+    esd_check.add_argument("netlist", help="the xschem netlist of padesd")
+    esd_check.add_argument("--spec", default="signoff/coilpad.limits.toml",
+                           help="the specification whose hbm_peak row limits the pad voltage")
+    esd_check.add_argument("--kit", default="sky130", help="the kit whose model cards are read under PDK_ROOT "
+                           "(default /opt/pdk)")
     args = parser.parse_args(argv)
-    commands_run = {"study": study_command, "pi": pi_command, "topology": topology_command}
+    commands_run = {"study": study_command, "pi": pi_command, "topology": topology_command,
+                    "esd-check": esd_check_command}
     return commands_run[args.command](args)
 
 

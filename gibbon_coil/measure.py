@@ -1,4 +1,4 @@
-"""Figures of the mux benches."""
+"""Figures of the mux and pad benches."""
 
 # Use the standard library only: signoff runs the post with whatever python3 is on PATH.
 import argparse
@@ -22,6 +22,12 @@ ISO_FREQ_HZ = 1e9
 # The iso bench's DC levels: 0, vdd/2 and vdd, at the specification's 3.3 V.
 ISO_LEVELS_V = (0.0, 1.65, 3.3)
 ISO_INPUTS = (0, 1)  # 0 = A deselected, 1 = B deselected
+
+# The leak bench prints one leak_point line for each point into its log:
+# pad level, VT level, SEL, INB (0 or 1), pad current, supply current.
+LEAK_LOG = "run.log"
+LEAK_TAG = "leak_point"
+LEAK_LEVELS_V = (0.0, 3.3)
 
 
 class MeasureError(Exception):
@@ -149,6 +155,59 @@ def worst_iso(points):
     return best
 
 
+def leak_points(path):
+    """[(pad level, VT level, SEL, INB, pad current, supply current)]: each of the 16 points once."""
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = [line.split() for line in handle if line.startswith(LEAK_TAG)]
+    except FileNotFoundError:
+        fail(path, "missing file")
+    except OSError as error:
+        fail(path, f"cannot read: {error.strerror}")
+    points = []
+    for fields in lines:
+        if len(fields) != 7:
+            fail(path, f"a {LEAK_TAG} line of {len(fields) - 1} fields, expected 6: {' '.join(fields)}")
+        try:
+            pad, vt, sel, inb, ipad, idd = (float(f) for f in fields[1:])
+        except ValueError:
+            fail(path, f"a {LEAK_TAG} line that is not numbers: {' '.join(fields)}")
+        if not all(math.isfinite(v) for v in (ipad, idd)):
+            fail(path, f"a current that is not finite: {' '.join(fields)}")
+        levels = []
+        for value in (pad, vt):
+            near = [v for v in LEAK_LEVELS_V if abs(value - v) <= LEVEL_TOL_V]
+            if not near:
+                fail(path, f"a level of {value!r} V, not one of {LEAK_LEVELS_V}")
+            levels.append(near[0])
+        if sel not in (0, 1) or inb not in (0, 1):
+            fail(path, f"SEL or INB not 0 or 1: {' '.join(fields)}")
+        points.append((levels[0], levels[1], int(sel), int(inb), ipad, idd))
+    keys = sorted(p[:4] for p in points)
+    wanted = sorted((a, b, s, i) for a in LEAK_LEVELS_V for b in LEAK_LEVELS_V for s in (0, 1) for i in (0, 1))
+    if keys != wanted:
+        fail(path, f"{len(points)} {LEAK_TAG} lines, expected each of the {len(wanted)} points once")
+    return points
+
+
+def worst_leak(points):
+    """The point of largest pad current magnitude; the first of equals."""
+    return max(points, key=lambda p: abs(p[4]))
+
+
+def rails_supply(points):
+    """Supply current with every port at the top rail and SEL low: the clamp's off current and the wells'."""
+    top = LEAK_LEVELS_V[-1]
+    return [p for p in points if p[0] == top and p[1] == top and p[2] == 0 and p[3] == 1][0][5]
+
+
+def figures_leak(folder):
+    pad, vt, sel, inb, ipad, _ = worst_leak(leak_points(os.path.join(folder, LEAK_LOG)))
+    points = leak_points(os.path.join(folder, LEAK_LOG))
+    return [("leak_na", abs(ipad) * 1e9), ("leak_pad_v", pad), ("leak_vt_v", vt), ("leak_sel", sel),
+            ("leak_inb", inb), ("idd_off_na", abs(rails_supply(points)) * 1e9)]
+
+
 def figures_ron(folder):
     sweeps = {}
     for name, channel in RON_FILES:
@@ -166,7 +225,7 @@ def figures_iso(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gibbon_coil.measure", description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=("ron", "iso"))
+    parser.add_argument("bench", choices=("ron", "iso", "leak"))
     parser.add_argument("--dir", help="the run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
@@ -175,7 +234,7 @@ def main(argv=None):
             raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
         if not os.path.isdir(folder):
             raise MeasureError(f"{folder}: not a folder")
-        figures = figures_ron(folder) if args.bench == "ron" else figures_iso(folder)
+        figures = {"ron": figures_ron, "iso": figures_iso, "leak": figures_leak}[args.bench](folder)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -43,7 +43,7 @@ def test_rows_are_named_and_split_into_measured_and_not(tmp_path):
     assert "| tgmux2.area_um2 | 1234.5 |" in text and "other.area_um2" not in text
     assert "verdict OPEN" in text and "on commit 0123456789ab," in text
     assert "- mux_ron at ss_hot: ron_ohm = 68.8, ron_level_v = 2.115, ron_channel = 1" in text
-    assert "## Layout\n\nThe mux sits in two rows." in text
+    assert "## Layout of tgmux2\n\nThe mux sits in two rows." in text
 
 
 OK = json.dumps({"verdict": "OPEN", "figures": {}})
@@ -90,3 +90,36 @@ def test_missing_or_empty_layout_notes_fail(tmp_path, capsys, text, says):
     assert datasheet.main(_args(folder, tmp_path / "x.md", notes)) == 1
     assert says in capsys.readouterr().err
     assert not (tmp_path / "x.md").exists()
+
+
+def test_a_deck_without_a_post_gives_its_worst_point_from_its_run_log(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text((CASES / "config.toml").read_text().replace('post = "python3 -m gibbon_coil.measure ron"\n', ""))
+    folder = _run_folder(tmp_path, table=(CASES / "table.md").read_text(), post=None,
+                         report=json.dumps({"verdict": "OPEN", "figures": {}}))
+    (folder / "spec" / "ron" / "ss_hot" / "run.log").write_text("Circuit: ron\nron_ohm = 68.8\n")
+    args = _args(folder, tmp_path / "out.md")
+    args[args.index("--config") + 1] = str(config)
+    assert datasheet.main(args) == 0
+    assert "- mux_ron at ss_hot: ron_ohm = 68.8" in (tmp_path / "out.md").read_text()
+
+
+def test_two_cells_each_give_their_layout_section(tmp_path):
+    folder = _run_folder(tmp_path, table=(CASES / "table.md").read_text(),
+                         report=json.dumps({"verdict": "OPEN", "figures": {"tgmux2.area_um2": 1213.8,
+                                                                           "padesd.area_um2": 71419.0}}))
+    second = tmp_path / "pad.md"
+    second.write_text("The pad cell sits in one column.\n")
+    args = _args(folder, tmp_path / "out.md") + ["--cell", "tgmux2", "--cell", "padesd", "--layout", str(second)]
+    assert datasheet.main(args) == 0
+    text = (tmp_path / "out.md").read_text()
+    assert "## Layout of padesd\n\nThe pad cell sits in one column." in text
+    assert "| padesd.area_um2 | 71419 |" in text and "| tgmux2.area_um2 | 1213.8 |" in text
+
+
+def test_cells_and_floorplan_notes_must_pair(tmp_path, capsys):
+    folder = _run_folder(tmp_path, table=(CASES / "table.md").read_text(),
+                         report=json.dumps({"verdict": "OPEN", "figures": {}}))
+    args = _args(folder, tmp_path / "out.md") + ["--cell", "tgmux2", "--cell", "padesd"]
+    assert datasheet.main(args) == 1
+    assert "2 cells and 1 floorplan notes" in capsys.readouterr().err

@@ -225,3 +225,66 @@ def test_iso_just_past_the_limit_is_printed_past_it(tmp_path):
 def test_worst_iso_of_nothing_fails():
     with pytest.raises(measure.MeasureError):
         measure.worst_iso([])
+
+
+# ---------------------------------------------------------------- leak
+
+LEAK_RUN = CASES / "leak_sf_hot"   # the leak bench's log at sf_hot, 125 C, on the extracted cells
+
+
+def leak_log(folder, current_at, supply=1e-6):
+    """A log as the deck prints it: current_at(pad, vt, sel, inb) gives the pad current."""
+    lines = ["Circuit: leak"]
+    for sel in (0, 1):
+        for inb in (0, 1):
+            for pad in (0, 3.3):
+                for vt in (0, 3.3):
+                    lines.append(f"leak_point {pad:g} {vt:g} {sel} {inb} {current_at(pad, vt, sel, inb):.6g} {supply:.6g}")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_leak_of_a_bench_run_prints_the_worst_with_its_point():
+    print("leak: the sf_hot log of the bench")
+    done = run_post("leak", LEAK_RUN)
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert got["leak_na"] == pytest.approx(353.396, rel=1e-5)
+    assert (got["leak_pad_v"], got["leak_vt_v"], got["leak_sel"], got["leak_inb"]) == (0, 3.3, 1, 1)
+    assert got["idd_off_na"] == pytest.approx(1143.27, rel=1e-5)
+
+
+@pytest.mark.parametrize("worst", [(0, 3.3, 0, 1), (3.3, 0, 1, 0)])
+def test_worst_leak_picks_the_largest_magnitude_in_either_order(tmp_path, worst):
+    print(f"leak: the largest current at {worst}, of either sign")
+    leak_log(tmp_path, lambda *point: (-30e-9 if point == worst else 29e-9 if point[0] != worst[0] else 1e-9))
+    got = figures(run_post("leak", tmp_path).stdout)
+    assert got["leak_na"] == pytest.approx(30.0)
+    assert (got["leak_pad_v"], got["leak_vt_v"], got["leak_sel"], got["leak_inb"]) == worst
+
+
+def test_leak_just_past_the_limit_is_printed_past_it(tmp_path):
+    print("leak: 20.001 nA stays above 20 nA")
+    leak_log(tmp_path, lambda pad, vt, sel, inb: 20.001e-9 if (pad, vt) == (3.3, 0) else 5e-9)
+    assert figures(run_post("leak", tmp_path).stdout)["leak_na"] > 20.0
+
+
+@pytest.mark.parametrize("problem, edit", [
+    ("missing file", lambda text: None),
+    ("expected 6", lambda text: text.replace("leak_point 0 0 0 0 1e-09", "leak_point 0 0 0 0", 1)),
+    ("not numbers", lambda text: text.replace("leak_point 0 0 0 0 1e-09", "leak_point 0 0 0 0 nan?", 1)),
+    ("not finite", lambda text: text.replace("leak_point 0 0 0 0 1e-09", "leak_point 0 0 0 0 inf", 1)),
+    ("not one of", lambda text: text.replace("leak_point 3.3 0 0 0", "leak_point 3.2 0 0 0", 1)),
+    ("expected each", lambda text: "\n".join(line for line in text.splitlines() if "leak_point 3.3 3.3 1 1" not in line)),
+    ("expected each", lambda text: text + "leak_point 0 0 0 0 1e-09 1e-06\n"),
+])
+def test_leak_refuses_a_bad_log_in_one_line(tmp_path, problem, edit):
+    print(f"leak: a log with {problem} must fail")
+    leak_log(tmp_path, lambda *point: 1e-9)
+    text = edit((tmp_path / "run.log").read_text())
+    if text is None:
+        (tmp_path / "run.log").unlink()
+    else:
+        (tmp_path / "run.log").write_text(text)
+    done = run_post("leak", tmp_path)
+    assert done.returncode != 0
+    assert problem in done.stderr and len(done.stderr.strip().splitlines()) == 1

@@ -1,0 +1,8 @@
+* Hand-written ESD case: small up-diode, large down-diode in two parts, DUP listed first
+**.subckt padesd PAD TT VT TEN VDD VSS
+XDUP PAD VDD sky130_fd_pr__diode_pd2nw_05v5 area=30 perim=134
+XDDN1 VSS PAD sky130_fd_pr__diode_pw2nd_05v5 area=200 perim=800
+XDDN2 VSS PAD sky130_fd_pr__diode_pw2nd_05v5 area=200 perim=800
+XMC1 VDD GATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=500 nf=10 nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=4
+**.ends
+.end
