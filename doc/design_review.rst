@@ -57,7 +57,9 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - S11 is held with the whole pad admittance. RT returns through MT to the
        port VT, so both carry signal current only, and MT is a transmission
        gate.
-     - Not covered yet: ``plan:cell:padesd``, ``coilpad:spec:s11``.
+     - Not covered yet: ``plan:topology:padesd``, ``coilpad:spec:s11``. MT
+       is built as a transmission gate in ``padesd`` (commit 70d58a4), and
+       RT returns through it to the port VT.
    * - DR6: a turn-count fault could pass LVS's bend allowance
      - high
      - The spiral's instance never carries ``b``. Two planted faults (one
@@ -69,14 +71,22 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - medium
      - Two planted faults: the layout patch, caught by LVS, and the schematic
        patch, caught by the ESD sizing rule.
-     - Not covered yet: ``plan:fault:diode_half_layout``,
-       ``plan:fault:diode_half_schematic``.
+     - ``signoff run signoff/coilpad.toml`` on commit 70d58a45fb31 in a
+       clean clone: the faults check caught both patches. The layout patch
+       (``tests/faults/diode_half_layout.patch``) fails lvs of ``padesd``, and
+       the schematic patch (``tests/faults/diode_half_schematic.patch``)
+       makes ``gibbon-coil esd-check`` report 13.07 mA/um in the down-diode
+       against its 10 mA/um budget. ``tests/test_esd.py`` holds the rule to a
+       case just past each budget.
    * - DR8: one cut via of a clamp's array is invisible to LVS
      - medium
      - Two planted faults: the drain's whole via stack, caught by LVS, and
        one via of an array, caught by the via check.
-     - Not covered yet: ``plan:fault:clamp_via_stack``,
-       ``plan:fault:clamp_via_one``. The same weakness on ``tgmux2`` is
+     - Not covered yet: ``plan:fault:clamp_via_one``. The via counts are
+       stated once, in ``CLAMP_VIAS`` of ``layout/padesd.py``. The drain's
+       whole via stack (``tests/faults/clamp_via_stack.patch``) fails lvs of
+       ``padesd`` in ``signoff run signoff/coilpad.toml`` on commit
+       70d58a45fb31. The same weakness on ``tgmux2`` is
        ``plan:tgmux2:via_cut``.
    * - DR9: the HBM stretch row measures junction breakdown, not the clamp
      - medium
@@ -100,18 +110,24 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - An RC-triggered clamp of about 1 us drives the wide nfet through one
        inverter. This departs from the grounded-gate clamp that the first
        description named.
-     - Not covered yet: ``plan:padesd:clamp_trigger``. The case is shown by
-       the probe ``clamp_trigger`` (``make probes``, tt, run on commit
-       e5b44f362343): grounded gate, pad 11.74 V and 1.24 A in the
-       down-diode's breakdown; RC-triggered, pad 6.11 V.
+     - Not covered yet: ``plan:bench:hbm``, for the zap on the extracted
+       cell. ``padesd`` is built with the RC-triggered clamp (commit 70d58a4,
+       ``doc/padesd.md``). The case is shown by the probe ``clamp_trigger``
+       (``make probes``, tt, run on commit e5b44f362343): grounded gate, pad
+       11.74 V and 1.24 A in the down-diode's breakdown; RC-triggered, pad
+       6.11 V.
    * - DR13: the plan said the nfet card breaks down near 12.6 V
      - medium
      - The plan now says what the cards hold. The ESD sizing rule keeps the
        clamp path under the down-diode's breakdown at its worst corner and
        under 9 V.
-     - Not covered yet: ``plan:padesd:clamp_trigger``, for the ESD sizing
-       rule. The cards' missing breakdown is read from the kit's model files
-       in the probe's notes (``probes/README.md``).
+     - ``gibbon-coil esd-check build/netlist/padesd.spice``, run on commit 70d58a45fb31:
+       the worst path, PAD to VSS positive, reaches 6.38 V,
+       2.62 V under 9 V and 3.25 V under the down-diode's 9.63 V at fs; the
+       rule reads each breakdown from the card's bv expression and the
+       corner files. ``tests/test_esd.py`` holds it to cases just past 9 V
+       and just past a breakdown. The rule's clamp voltage reads 13.8 %
+       below a DC ngspice run (``plan:esd:clamp_method``).
    * - DR14: with a series spiral, S11 and the gain cannot hold together
      - high
      - The spiral moves into the termination branch (PAD, spiral, RT, MT,
@@ -154,8 +170,10 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - medium
      - The window is derived per level and corner from the whole pad
        admittance up to 1 GHz, and RT and MT are sized inside it.
-     - Not covered yet: ``plan:cell:padesd``, ``plan:topology:padesd``. The
-       window on the extracted mux is in ``doc/topology.md`` (``make
+     - Not covered yet: ``plan:topology:padesd``. ``padesd`` (commit
+       70d58a45fb31, ``doc/padesd.md``) puts RT, MT and the spiral at 28.6 to
+       49.1 ohm at 0 V over the corners, 2.3 ohm inside the window at
+       ff_cold. The window on the extracted mux is in ``doc/topology.md`` (``make
        topology`` on commit 4e94ffa): 26 to 82 ohm at tt, and from 26.3 ohm
        to beyond the sweep's 74 ohm at ff_cold, whose kept termination of
        28.9 ohm is 2.6 ohm inside. RT from 22.5 to 30 ohm nominal holds every

@@ -26,9 +26,12 @@ Magic's device generators, a KLayout placement and routing, DRC, LVS,
 extraction, and its two benches (`ron`, `iso`) at the nine corners of the
 specification (the configuration adds the row `mux_ron_corners`, the locked
 Ron limit at all nine corners, since the locked row's mismatch samples run at
-the typical corner only). Its figures and floorplan are in `doc/datasheet.md`,
-and each finding of the design review, with the test or run that covers it,
-in `doc/design_review.rst`.
+the typical corner only). Then the pad cell `padesd` (the bond pad, the two ESD
+diodes, the RC-triggered rail clamp and the switched termination) through
+the same flow, its ESD sizing rule (`gibbon-coil esd-check`), and its two
+benches (`leak`, `pad`); see `doc/padesd.md`. The figures and floorplans of
+both cells are in `doc/datasheet.md`, and each finding of the design review,
+with the test or run that covers it, in `doc/design_review.rst`.
 Everything not built or not met yet is listed, with its reason,
 in `signoff/pending`; CI prints that list.
 
@@ -147,15 +150,37 @@ still keeps the best by a stated rule, says which rows fail, and exits 0.
 |---|---|
 | `topology`, `topology_report` | the decks, their runs and figures, the passes of the study; the tables in `build/topology/` and `doc/topology.md` |
 
+## The pad cell and the ESD sizing rule
+
+    gibbon-coil esd-check NETLIST [--spec FILE] [--kit NAME]
+
+It reads the xschem netlist of `padesd` and the kit's cards under `$PDK_ROOT`,
+and holds the pad's voltage on the four paths of a 2 kV human-body-model zap
+(PAD to VSS and to VDD, positive and negative, chip unpowered) under the
+specification's 9 V and under the breakdown of the reverse-biased diode at its
+worst corner, with the diodes' perimeter and the clamp's width held to stated
+current budgets. It prints the margin of each path and each budget, and its
+last line is `esd-check: PASS` or `esd-check: FAIL` with the shortfalls (exit
+status 1). A missing or garbled netlist or kit file, a missing device or an
+unknown kit stop it with one line and status 2. `make esd-check` runs it on the
+built netlist, and `make test` runs it after pytest. `doc/padesd.md` describes
+the cell, the rule, the benches and their results.
+
+| module | does |
+|---|---|
+| `esd` | the rule: the netlist and card readers, the diode equation, the clamp's card-based current, the paths and the budgets |
+| `measure` | the post scripts of the `ron`, `iso` and `leak` benches |
+
 ## The flow
 
     make netlist   xschem -n -s -q -x (the kit's xschemrc)     build/netlist/*.spice, build/benches/*.spice
     make devices   magic -dnull, layout/devices.tcl           build/devices/ (one GDS a device, the kit's generators)
-    make layout    klayout.db, layout/tgmux2.py                build/gds/tgmux2.gds
+    make layout    klayout.db, layout/tgmux2.py, padesd.py     build/gds/tgmux2.gds, padesd.gds
     make digest    layout/digest.py                            tests/cases/layout/*.digest (only after a change meant to move a layout)
-    make extract   signoff extract                             build/extracted/tgmux2.spice
+    make extract   signoff extract                             build/extracted/tgmux2.spice, padesd.spice
+    make esd-check gibbon-coil esd-check                       the ESD sizing rule on build/netlist/padesd.spice
     make signoff   signoff run signoff/coilpad.toml            build/signoff/coilpad/ (report.json, spec/table.md)
-    make datasheet gibbon_coil/datasheet.py                    doc/datasheet.md, from the last signoff run and layout/tgmux2.md
+    make datasheet gibbon_coil/datasheet.py                    doc/datasheet.md, from the last signoff run and layout/CELL.md
     make probes    ngspice on probes/*.sp                      build/probes/ (short simulations behind review cases)
     make study     gibbon-coil study                           build/study/*.csv
     make study-doc gibbon-coil study --doc                     doc/study.md

@@ -1,0 +1,201 @@
+# padesd: the pad cell
+
+`padesd` is the pad half of the proving block: the bond pad, the two ESD
+diodes, the RC-triggered rail clamp and the switched termination. It is
+signed off on its own, so that the sizing and the topology study can read its
+extraction. The spiral is not in this cell. The top cell draws it from PAD to
+TT.
+
+Every figure in this document comes from one of these runs, each on commit
+70d58a45fb31 unless it says otherwise:
+
+- `signoff run signoff/coilpad.toml` (`make signoff`) in a clean clone, verdict
+  OPEN. Its figures are also in `doc/datasheet.md`.
+- `gibbon-coil esd-check build/netlist/padesd.spice` (`make esd-check`) in the
+  same clone.
+- `gibbon-coil pi --dout 214 --turns 4 --width 12 --space 1.6 --corner NAME`
+  for the spiral's resistance at each corner.
+
+## Ports
+
+| port | direction | what it is |
+|---|---|---|
+| PAD | inout | the bond pad, the ESD diodes, and the mux input A in the top cell |
+| TT | inout | RT's free end; the top cell's spiral joins it to PAD |
+| VT | inout | the termination voltage, held at the pad's DC level by the user |
+| TEN | input | termination enable: high for the 50 ohm mode, low for the high-impedance mode |
+| VDD | inout | 3.3 V |
+| VSS | inout | ground and the substrate |
+
+## Circuit
+
+The schematic is `xschem/padesd.sch`. Every device is the kit's and runs at
+3.3 V. The layout reads every size from the netlist that xschem writes.
+
+| part | devices | size |
+|---|---|---|
+| down-diode, PAD to VSS | XDDN `diode_pw2nd_05v5` | one stripe of 1 x 100 um: area 100 um^2, perimeter 202 um |
+| up-diode, PAD to VDD | XDUP `diode_pd2nw_05v5` | the same |
+| rail clamp | XMC1 to XMC4 `nfet_g5v0d10v5` | W 500 um, 10 fingers, L 0.5 um each: 2000 um |
+| trigger | XRTRIG `res_xhigh_po_0p35`, XCTRIG1 and XCTRIG2 `cap_mim_m3_1` | L 48.1 um (about 275 kohm), 30 x 30 um each (about 3.6 pF), about 1 us |
+| trigger inverter | XMIP `pfet_g5v0d10v5`, XMIN `nfet_g5v0d10v5` | W 100 um, 4 fingers; W 20 um, 2 fingers; L 0.5 um |
+| termination resistor RT | XRT `res_generic_po` | W 10 um, L 5.2 um: 25 ohm at tt and 27 C |
+| termination switch MT | XMTN1, XMTN2 `nfet_g5v0d10v5`; XMTP1, XMTP2 `pfet_g5v0d10v5` | W 200 um and 500 um, 10 um fingers, L 0.5 um: the topology study's 4 units |
+| enable inverter | XMEP, XMEN | W 10 um and 5 um, L 0.5 um |
+
+The clamp is RC-triggered, because a clamp whose gate is tied to VSS never
+conducts in the kit's models (the probe `clamp_trigger`, `probes/README.md`).
+In normal operation the trigger node follows VDD and the inverter holds the
+clamp's gate at VSS. A zap raises VDD faster than the trigger node follows, so
+the inverter drives the gate to VDD for about 1 us.
+
+The termination is the topology study's: RT in series with MT from TT to VT,
+so that the spiral, RT and MT together form the 50 ohm mode's termination
+(`doc/topology.md`). MT is a transmission gate, because an nfet alone is off
+with VT near 3.3 V.
+
+## The ESD sizing rule
+
+    gibbon-coil esd-check NETLIST [--spec FILE] [--kit NAME]
+
+The rule reads the cell's xschem netlist, finds the diodes and the clamp by
+model and connectivity, and reads their cards under `$PDK_ROOT`. For a 2 kV
+human-body-model zap (1.33 A into a short, chip unpowered) it adds up, on each
+of four paths, the forward diode's drop at 1.33 A, 1.33 A across a stated bus
+resistance of 0.5 ohm, and the clamp's voltage at 1.33 A. It holds each sum
+under the hbm_peak row's 9 V and under the breakdown of the diode that the path
+reverse-biases, at that diode's worst process corner. It never counts on a
+diode in reverse. It also holds the diodes' perimeter and the clamp's width to
+current budgets. It prints a table and ends with `esd-check: PASS` or
+`esd-check: FAIL` and the shortfalls. It exits 1 on a shortfall and 2 on an
+input that it cannot read. The diode drop is the card's diode equation. The
+clamp's voltage comes from the BSIM4 card's parameters in a velocity-saturated
+square law with Vgs = Vds, not from a simulation.
+
+| path | elements, V | pad, V | limit, V | set by | margin, V |
+|---|---|---|---|---|---|
+| PAD to VSS, positive | up-diode 1.064, bus 0.667, clamp 4.650 | 6.381 | 9.000 | 9 V; the down-diode's 9.63 V at fs | 2.619 |
+| PAD to VSS, negative | down-diode 0.976, bus 0.667 | 1.643 | 9.000 | 9 V; the up-diode's 11.59 V at sf | 7.357 |
+| PAD to VDD, positive | up-diode 1.064, bus 0.667 | 1.731 | 9.000 | 9 V; the down-diode's 9.63 V at fs | 7.269 |
+| PAD to VDD, negative | clamp 4.650, bus 0.667, down-diode 0.976 | 6.293 | 9.000 | 9 V; the up-diode's 11.59 V at sf | 2.707 |
+
+| budget | at 1.33 A | budget | margin |
+|---|---|---|---|
+| diode perimeter, each diode | 6.60 mA/um over 202 um | 10 mA/um | 3.40 mA/um |
+| clamp width | 0.667 mA/um over 2000 um | 1 mA/um | 0.333 mA/um |
+
+Note these limits of the rule:
+
+- The budgets and the bus resistance are design values of the project. No
+  document on this machine gives a failure current for the kit's 5 V diodes or
+  nfet_g5v0d10v5, and the layout's bus resistance is not extracted, because pex
+  runs with capacitance only (`plan:esd:budgets`).
+- The rule's clamp voltage is 13.8 % below a DC ngspice run of the same clamp
+  at tt (4.65 V against 5.39 V, `tests/test_esd.py`). With the simulated clamp
+  the worst path would be about 7.1 V (`plan:esd:clamp_method`).
+- The zap's own waveform is not simulated here. The `hbm` bench is not built
+  yet (`plan:bench:hbm`).
+
+## Benches
+
+| bench | deck | prints |
+|---|---|---|
+| leak | `xschem/leak.sch` | `leak_na`: the largest pad current with the termination off, the pad and VT at 0 V and 3.3 V, SEL and INB at 0 V and 3.3 V, on padesd and tgmux2 with the mux input A on PAD and TT on PAD; `idd_off_na`: VDD's current with every port at a rail (the clamp's off current and the wells' leakage) |
+| pad | `xschem/pad.sch` | the pad's capacitance at 100 MHz with TT open, and with TT on PAD and TEN low; the termination's resistance (RT and MT) at 1 MHz with TEN high, at each pad level 0, 0.825, 1.65, 2.475 and 3.3 V with VT at the level |
+
+The leak bench holds the pad at exactly 0 V and moves every other source by the
+pad's level. The kit's diodes keep an inner node about 1e-11 ohm from the
+anode, and at 3.3 V the rounding of that node alone reads as tens of
+microamps in the pad's source. The pad bench drives the pad with an AC current
+for the same reason. Run either one at a corner with
+`signoff sim signoff/coilpad.toml leak --corner sf_hot --at temp=125`.
+
+## Results
+
+signoff passes drc, lvs and pex for padesd, and its three planted faults are
+caught: the halved diode width in the layout script and the cut via stack of
+the clamp's drain by lvs, and the halved diode width in the schematic by the
+ESD sizing rule. The cell is 137.2 x 520.6 um (71 419 um^2), with 2158 fF of
+wiring capacitance.
+
+### The pad's capacitance
+
+The topology study sized the termination spiral for a pad of 0.2 to 0.9 pF.
+The rows `pad_cap_max` and `pad_cap_min` of `signoff/coilpad.toml` hold the
+pad inside that window at every corner.
+
+| corner | PAD with TT open, pF | PAD with TT on PAD, TEN low, pF |
+|---|---|---|
+| tt | 0.379 to 0.423 | 1.330 to 1.440 |
+| ss_cold | 0.390 to 0.438 | 1.347 to 1.435 |
+| ss_hot | 0.398 to 0.460 | 1.351 to 1.575 |
+| ff_cold | 0.357 to 0.389 | 1.302 to 1.388 |
+| ff_hot | 0.362 to 0.405 | 1.305 to 1.561 |
+| sf_cold | 0.361 to 0.388 | 1.310 to 1.418 |
+| sf_hot | 0.366 to 0.403 | 1.313 to 1.541 |
+| fs_cold | 0.384 to 0.439 | 1.332 to 1.405 |
+| fs_hot | 0.391 to 0.462 | 1.336 to 1.600 |
+
+The pad alone spans 0.357 to 0.462 pF, inside the window. With the
+termination off, the pad also carries RT, MT's off capacitance and their
+wiring: 1.30 to 1.60 pF. No row limits that mode's bandwidth ("gibbon-coil:
+architecture", section 1, leaves it to the datasheet).
+
+### The termination's resistance
+
+The table gives RT and MT at 1 MHz with TEN high at each pad level, and at
+0 V the sum with the spiral's DC resistance at that corner. The topology study
+found, at 0 V at every corner, the level of least margin, and gives the window
+in which S11 holds there for the whole termination.
+
+| corner | RT + MT at 0, 0.825, 1.65, 2.475, 3.3 V, ohm | spiral, ohm | total at 0 V, ohm | the study's window at 0 V, ohm | margin, ohm |
+|---|---|---|---|---|---|
+| tt | 30.48, 32.41, 36.26, 35.68, 31.98 | 6.24 | 36.72 | 26.0 to 82.3 | +10.7 |
+| ss_cold | 31.90, 33.49, 39.56, 36.83, 33.30 | 5.61 | 37.51 | 26.0 to 82.4 | +11.5 |
+| ss_hot | 39.30, 42.40, 46.57, 45.60, 40.84 | 9.83 | 49.13 | 30.4 (sweep end) to 85.0 | +18.7 |
+| ff_cold | 24.82, 26.06, 28.88, 28.79, 25.98 | 3.76 | 28.58 | 26.3 to 74.2 (sweep end) | +2.3 |
+| ff_hot | 30.83, 33.32, 35.25, 35.98, 32.13 | 6.59 | 37.42 | 26.0 to 83.5 | +11.4 |
+| sf_cold | 31.53, 32.76, 36.69, 36.85, 33.20 | 5.61 | 37.14 | 26.0 to 82.3 | +11.1 |
+| sf_hot | 38.64, 41.09, 44.22, 45.54, 40.71 | 9.83 | 48.47 | 29.8 (sweep end) to 84.5 | +18.7 |
+| fs_cold | 25.16, 26.78, 31.22, 28.78, 26.05 | 3.76 | 28.92 | 26.3 to 74.5 (sweep end) | +2.6 |
+| fs_hot | 31.50, 34.69, 37.31, 36.08, 32.27 | 6.59 | 38.09 | 26.0 to 84.1 | +12.1 |
+
+The totals lie 0.3 to 0.5 ohm below the study's own picks at 0 V, which
+model MT as 4 schematic units and RT as an ideal resistor with the poly's
+spread; the difference was not traced further. The least margin is 2.3 ohm
+at ff_cold, against 2.6 ohm in the study. Note that RT and MT rise by 3 to 8 ohm
+towards mid-rail, where both of MT's devices have the least gate drive. The
+study gives the window at the level of least margin only, so the bandwidth,
+gain and S11 rows on the extracted padesd are still to be run
+(`plan:topology:padesd`).
+
+### Leakage
+
+The pad_leakage row allows 20 nA at 125 C. The leak bench on the extracted
+padesd and tgmux2 misses it at every corner:
+
+| corner | pad current, nA | where | VDD's off current, nA |
+|---|---|---|---|
+| tt | 88.1 | pad 0 V, VT 3.3 V, SEL high, INB 3.3 V | 250.5 |
+| ss | 47.1 | the same | 124.9 |
+| ff | 177.0 | the same | 510.7 |
+| sf | 353.4 | the same | 1143.3 |
+| fs | 45.0 | the same | 58.3 |
+
+Each corner runs at 125 C, so its cold and hot entries read the same. Most of
+the current is MT's channel with 3.3 V across it and its gates off, which the
+topology study measured at 225 nA for this size at sf_hot. The mux's
+deselected channel adds the difference between INB at the pad's level and at
+the other rail: about 70 nA at sf. The up-diode adds about 10 nA at 0 V. No
+switch of g5v0d10v5 devices has yet been found that holds the rf rows and
+leaks under 10 nA (`plan:padesd:switch_leakage`).
+
+## What is not built yet
+
+Every item below is a row of `signoff/pending`, which CI prints:
+
+- the rf rows on the extracted padesd (`plan:topology:padesd`, `plan:bench:rf`);
+- the `hbm` and `powerup` benches (`plan:bench:hbm`, `plan:bench:powerup`);
+- the via check and the guard-ring check, and their planted faults
+  (`plan:fault:clamp_via_one`, `plan:fault:guard_ring`);
+- the sources of the ESD rule's budgets (`plan:esd:budgets`).
