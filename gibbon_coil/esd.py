@@ -4,7 +4,6 @@ import ast
 import functools
 import math
 import re
-import tomllib
 from collections import Counter
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -726,12 +725,7 @@ PATHS = (
 
 def spec_limit(path):
     """The specification's largest pad voltage under a zap, in V."""
-    try:
-        spec = tomllib.loads(Path(path).read_text())
-    except OSError:
-        raise EsdError(f"missing specification: {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise EsdError(f"{path}: not TOML ({error})") from None
+    spec = stack.read_specification(path, EsdError)
     rows = [row for row in spec.get("spec", []) if row.get("name") == SPEC_ROW]
     if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)) or rows[0].get("unit") != "V":
         raise EsdError(f"{path}: not one [[spec]] row {SPEC_ROW} with a max in V")

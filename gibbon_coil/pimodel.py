@@ -1,9 +1,7 @@
 """The spiral's lumped pi model."""
 
 import math
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
@@ -37,12 +35,7 @@ class Corner:
 
 def spec_corners(path):
     """The corners of a specification file, by name; PiError names a missing or garbled file."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except OSError:
-        raise PiError(f"missing specification: {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise PiError(f"{path}: not TOML ({error})") from None
+    data = stack.read_specification(path, PiError)
     corners = {}
     for entry in data.get("corner", []):
         try:

@@ -2,6 +2,7 @@
 
 import os
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -356,3 +357,13 @@ def resistor_materials(kit="sky130", pdk_root=None):
         materials[name] = Material(name, device, Resistance(sheet, {}, _spice_param(models, tc1_name),
                                                             _spice_param(models, tc2_name), tnom))
     return materials
+
+
+def read_specification(path, error):
+    """A specification file as a dict; error(message) is raised for a missing or garbled file."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError:
+        raise error(f"missing specification: {path}") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: not TOML ({problem})") from None

@@ -1,8 +1,10 @@
 """Shared layout steps"""
 
+import argparse
 import json
 import os
 import re
+import sys
 
 import klayout.db as db
 
@@ -80,13 +82,18 @@ def read_device_card(path, card):
     return words[0], tuple(pos[:4]) + (pos[4], W, L, nf)
 
 
-def read_netlist(path):
-    """Return (cell name, ports, {inst: (d, g, s, b, model, W, L, nf)})."""
+def read_text(path):
+    """The netlist's text; LayoutError names a file that cannot be read."""
     try:
         with open(path) as fh:
-            text = fh.read()
+            return fh.read()
     except OSError as err:
         raise LayoutError(f"cannot read netlist {path}: {err.strerror}")
+
+
+def read_netlist(path):
+    """Return (cell name, ports, {inst: (d, g, s, b, model, W, L, nf)})."""
+    text = read_text(path)
     name, ports, devs = None, None, {}
     for card in join_continuations(path, text):
         # xschem comments out the .subckt line of a cell netlisted as top.
@@ -321,3 +328,18 @@ def write_cell(ly, top, outpath):
     bbox = top.bbox()
     w, h = bbox.width() / 1000, bbox.height() / 1000
     print(f"{top.name}: {w:.3f} x {h:.3f} um = {w * h:.1f} um2, written to {outpath}")
+
+
+def main(build, script, description, argv=None):
+    """The command line of a cell's layout script: build(netlist, devices, out), one line on a LayoutError."""
+    ap = argparse.ArgumentParser(description=description)
+    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--devices", required=True)
+    ap.add_argument("--out", required=True)
+    a = ap.parse_args(argv)
+    try:
+        build(a.netlist, a.devices, a.out)
+    except LayoutError as err:
+        print(f"{script}: {err}", file=sys.stderr)
+        return 1
+    return 0

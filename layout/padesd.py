@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Place and route padesd"""
 
-import argparse
 import json
 import os
 import re
@@ -10,7 +9,7 @@ import sys
 import klayout.db as db
 
 from common import (BOUNDARY, DIFF, HVI, MET1, MET2, MET3, PAD_HALF, RAIL_M1_HALF, TAP, V1_CUT, V1_ENC, VIA1,
-                    Device, Drawer, LayoutError, join_continuations, snap, write_cell)
+                    Device, Drawer, LayoutError, join_continuations, main, read_text, snap, write_cell)
 
 MET4 = (71, 20)
 MET5 = (72, 20)
@@ -64,11 +63,7 @@ def region(cell, ly, ld):
 
 def read_netlist(path):
     """(ports, {inst: (model, nodes)}) of the cell's xschem netlist."""
-    try:
-        with open(path) as fh:
-            text = fh.read()
-    except OSError as err:
-        raise LayoutError(f"cannot read netlist {path}: {err.strerror}")
+    text = read_text(path)
     ports, devs = None, {}
     for card in join_continuations(path, text):
         words = card.replace("'", " ").split()
@@ -454,19 +449,5 @@ def build(netlist, devdir, outpath):
     print(f"padesd: clamp via cuts {json.dumps(lay.clamp_vias, sort_keys=True)}, written to {vias}")
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--netlist", required=True)
-    ap.add_argument("--devices", required=True)
-    ap.add_argument("--out", required=True)
-    a = ap.parse_args(argv)
-    try:
-        build(a.netlist, a.devices, a.out)
-    except LayoutError as err:
-        print(f"padesd.py: {err}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(build, "padesd.py", __doc__.splitlines()[0]))

@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Place and route tgmux2"""
 
-import argparse
 import sys
 
 import klayout.db as db
 
 from common import (BOUNDARY, GRID, HVI, M2_SPACE, M3_SPACE, MET1, MET2, MET3, NWELL, PAD_HALF,
                     RAIL_M1_HALF, RING_GAP, TAP_N_TO_P, V1_CUT, V1_ENC, V2_CUT, V2_ENC, V2_SPACE,
-                    Device, Drawer, LayoutError, drop_boundaries, read_devices, read_netlist, snap,
+                    Device, Drawer, LayoutError, drop_boundaries, main, read_devices, read_netlist, snap,
                     write_cell)
 
 # met2 bands over each switch's fingers: the input at both edges, OUT in the
@@ -444,19 +443,5 @@ def build(netlist, devdir, outpath):
     write_cell(ly, top, outpath)
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--netlist", required=True)
-    ap.add_argument("--devices", required=True)
-    ap.add_argument("--out", required=True)
-    a = ap.parse_args(argv)
-    try:
-        build(a.netlist, a.devices, a.out)
-    except LayoutError as err:
-        print(f"tgmux2.py: {err}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(build, "tgmux2.py", __doc__.splitlines()[0]))
