@@ -37,6 +37,7 @@ NEAR_BEST = 0.05
 # The switch unit: one channel of the mux, an n and a p g5v0d10v5 device at L 0.5 um
 UNIT_N_W, UNIT_N_NF = 100, 10
 UNIT_P_W, UNIT_P_NF = 250, 25
+UNIT_L = 0.5
 
 ARRANGEMENTS = ("termination", "series_pad", "series_behind", "split", "tcoil")
 ARRANGEMENT_TEXT = {
@@ -154,6 +155,31 @@ class Candidate:
 
 
 @dataclass(frozen=True)
+class Switch:
+    """One transmission gate of MT and of RTO's switch: each device's width and length in um, its fingers, and
+    the resistance from each gate to its rail in ohm (0: the gates on the rails)."""
+
+    n_w: float = UNIT_N_W
+    n_nf: int = UNIT_N_NF
+    n_l: float = UNIT_L
+    p_w: float = UNIT_P_W
+    p_nf: int = UNIT_P_NF
+    p_l: float = UNIT_L
+    gate_r: float = 0.0
+
+    def label(self):
+        return (f"n{self.n_w:g}f{self.n_nf}l{self.n_l:g}_p{self.p_w:g}f{self.p_nf}l{self.p_l:g}"
+                + (f"_g{self.gate_r:g}" if self.gate_r else ""))
+
+    def area(self):
+        """The gate area of the n and of the p device, in um^2."""
+        return self.n_w * self.n_l, self.p_w * self.p_l
+
+
+UNIT = Switch()
+
+
+@dataclass(frozen=True)
 class Circuit:
     """What a deck holds besides the candidates: the arrangement, the mux and the switches."""
 
@@ -161,10 +187,12 @@ class Circuit:
     mux: str = "extracted"
     mt_units: int = 4
     mto_units: int = 2
+    switch: Switch = UNIT
 
     def label(self):
         return f"{self.arrangement}_{self.mux}_mt{self.mt_units}" + (
-            f"_mto{self.mto_units}" if self.arrangement == "split" else "")
+            f"_mto{self.mto_units}" if self.arrangement == "split" else "") + (
+            "" if self.switch == UNIT else f"_{self.switch.label()}")
 
 
 def tcoil_values(tap, resistance=Z0, k=TCOIL_K):
@@ -225,18 +253,21 @@ def header(corner, pdk_root):
     return "\n".join(lines)
 
 
-def _device(name, drain, gate, source, body, kind, width, fingers):
+def _device(name, drain, gate, source, body, kind, width, fingers, length=UNIT_L):
     per = "int((nf+1)/2) * W/nf * 0.29", "int((nf+2)/2) * W/nf * 0.29"
-    return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind}_g5v0d10v5 L=0.5 W={width:g} nf={fingers} "
-            f"ad='{per[0]}' as='{per[1]}' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
+    return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind}_g5v0d10v5 L={length:g} W={width:g} "
+            f"nf={fingers} ad='{per[0]}' as='{per[1]}' "
+            "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
             "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0")
 
 
-def switch_unit():
-    """One transmission gate, on: the n gate at VDD, the p gate at VSS."""
-    return "\n".join([".subckt tgunit P Q VDD VSS",
-                      _device("XN", "P", "VDD", "Q", "VSS", "nfet", UNIT_N_W, UNIT_N_NF),
-                      _device("XP", "P", "VSS", "Q", "VDD", "pfet", UNIT_P_W, UNIT_P_NF),
+def switch_unit(switch=UNIT):
+    """One transmission gate, on: the n gate at VDD, the p gate at VSS, each directly or through gate_r."""
+    gates = [f"Rgn VDD GN {switch.gate_r:g}", f"Rgp VSS GP {switch.gate_r:g}"] if switch.gate_r else []
+    n_gate, p_gate = ("GN", "GP") if switch.gate_r else ("VDD", "VSS")
+    return "\n".join([".subckt tgunit P Q VDD VSS", *gates,
+                      _device("XN", "P", n_gate, "Q", "VSS", "nfet", switch.n_w, switch.n_nf, switch.n_l),
+                      _device("XP", "P", p_gate, "Q", "VDD", "pfet", switch.p_w, switch.p_nf, switch.p_l),
                       ".ends tgunit"])
 
 
@@ -421,7 +452,7 @@ def deck_text(circuit, corner, level, runs, cells, pdk_root, joined=False):
     copies = ("xj",) if joined else ("xs", "xd")
     instances = (["xj lev sel vdd r5 r4 copy_j"] if joined
                  else ["xs lev sel vdd r5 r4 copy_s", "xd lev 0 vdd r5 r4 copy_s"])
-    lines = [header(corner, pdk_root), cells, switch_unit(), copy_text(circuit, joined, skin5, skin4),
+    lines = [header(corner, pdk_root), cells, switch_unit(circuit.switch), copy_text(circuit, joined, skin5, skin4),
              f"Vdd vdd 0 {corner.vdd:g}", f"Vsel sel 0 {corner.vdd:g}", f"Vlev lev 0 {level:g}",
              "Vr5 r5 0 0", "Vr4 r4 0 0", *instances,
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
@@ -793,25 +824,26 @@ def assemble(results, circuit, candidates):
 
 # The switch's off current
 
-def leakage_deck(corner, units, pdk_root):
+def leakage_deck(corner, units, pdk_root, switch=UNIT):
     """The switch of `units` gates off (n gate at VSS, p gate at VDD) with the supply across it, each way."""
     gates = [f"X{end}{index} {a} {b} vdd 0 tgoff" for end, a, b in (("a", "ma", "ta"), ("b", "mb", "tb"))
              for index in range(units)]
     return "\n".join([header(corner, pdk_root), ".subckt tgoff P Q VDD VSS",
-                      _device("XN", "P", "VSS", "Q", "VSS", "nfet", UNIT_N_W, UNIT_N_NF),
-                      _device("XP", "P", "VDD", "Q", "VDD", "pfet", UNIT_P_W, UNIT_P_NF), ".ends tgoff",
+                      _device("XN", "P", "VSS", "Q", "VSS", "nfet", switch.n_w, switch.n_nf, switch.n_l),
+                      _device("XP", "P", "VDD", "Q", "VDD", "pfet", switch.p_w, switch.p_nf, switch.p_l),
+                      ".ends tgoff",
                       f"Vdd vdd 0 {corner.vdd:g}", "Vma ma 0 0", f"Vta ta 0 {corner.vdd:g}",
                       f"Vmb mb 0 {corner.vdd:g}", "Vtb tb 0 0", *gates,
                       ".control", "set num_threads=1", "op", "let off_a = abs(i(vma))", "let off_b = abs(i(vmb))",
                       "print off_a off_b", ".endc", ".end"]) + "\n"
 
 
-def switch_leakage(corner, units, folder, pdk_root):
+def switch_leakage(corner, units, folder, pdk_root, switch=UNIT):
     """The larger of the switch's two off currents at a corner, in A."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "leakage.sp"
-    deck.write_text(leakage_deck(corner, units, pdk_root))
+    deck.write_text(leakage_deck(corner, units, pdk_root, switch))
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                               env=dict(os.environ, OMP_NUM_THREADS="1"))

@@ -387,6 +387,28 @@ def test_switch_off_current_against_its_devices_alone(tmp_path, corners):
     assert gates == pytest.approx(2 * alone, rel=0.05)
 
 
+def test_a_switch_geometry_reaches_the_gate_and_the_default_stays():
+    longer = T.Switch(200, 20, 1.0, 500, 50, 1.0, gate_r=10e3)
+    text = T.switch_unit(longer)
+    print(text)
+    assert "L=1 W=200 nf=20" in text and "L=1 W=500 nf=50" in text
+    assert "Rgn VDD GN 10000" in text and "XN P GN Q VSS" in text and "XP P GP Q VDD" in text
+    assert T.switch_unit() == T.switch_unit(T.UNIT)
+    assert "L=0.5 W=100 nf=10" in T.switch_unit() and "Rgn" not in T.switch_unit()
+    assert T.Circuit("termination").label() == "termination_extracted_mt4"
+    assert T.Circuit("termination", switch=longer).label() == "termination_extracted_mt4_n200f20l1_p500f50l1_g10000"
+    assert longer.area() == (200.0, 500.0)
+
+
+def test_a_longer_switch_leaks_less(tmp_path, corners):
+    # The n leaks most at sf_hot; at L 1 um its subthreshold current is several times smaller
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    short = T.switch_leakage(corners["sf_hot"], 1, tmp_path / "short", pdk_root)
+    longer = T.switch_leakage(corners["sf_hot"], 1, tmp_path / "long", pdk_root, T.Switch(n_l=1.0, p_l=1.0))
+    print(f"sf_hot, one gate: {short * 1e9:.2f} nA at L 0.5 um, {longer * 1e9:.2f} nA at L 1 um")
+    assert longer < short / 4
+
+
 def test_the_ls_margin_goes_down_the_ranking_until_one_holds(monkeypatch, corners):
     # A and B lead on gain and fail at 1.1 times Ls; C, 0.1x behind, holds at all three scales
     nominal = {candidate(20): rows_with(gain=1.50), candidate(22.5): rows_with(gain=1.48),
