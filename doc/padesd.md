@@ -122,7 +122,9 @@ wiring capacitance.
 
 The topology study sized the termination spiral for a pad of 0.2 to 0.9 pF.
 The rows `pad_cap_max` and `pad_cap_min` of `signoff/coilpad.toml` hold the
-pad inside that window at every corner.
+pad inside that window at every corner. With TT open, TEN reaches the pad
+only through wiring capacitance to a net held by a source, so the pad alone
+reads the same with TEN high and low.
 
 | corner | PAD with TT open, pF | PAD with TT on PAD, TEN low, pF |
 |---|---|---|
@@ -186,9 +188,18 @@ Each corner runs at 125 C, so its cold and hot entries read the same. Most of
 the current is MT's channel with 3.3 V across it and its gates off, which the
 topology study measured at 225 nA for this size at sf_hot. The mux's
 deselected channel adds the difference between INB at the pad's level and at
-the other rail: about 70 nA at sf. The up-diode adds about 10 nA at 0 V. No
-switch of g5v0d10v5 devices has yet been found that holds the rf rows and
-leaks under 10 nA (`plan:padesd:switch_leakage`).
+the other rail: about 70 nA at sf. The up-diode adds about 10 nA at 0 V.
+
+The probe `termination_switch` (`probes/README.md`, run on commit a74a868)
+scored nine sizes and lengths of MT on the topology study's model. Besides the
+study's switch, only 4 gates of an nfet of 544 um at L 4 um and a pfet of 1000
+um at L 1 um hold the three rf rows at 0.9, 1.0 and 1.1 times Ls. That switch
+leaks 9.35 nA at sf and 125 C, 19.17 nA with the diodes, at 12 700 um^2 of
+gate, 18 times the study's. padesd keeps the study's switch, because the mux
+alone adds about 69 nA with INB at the other rail, so neither switch can hold
+the row until tgmux2's off channels leak less (`plan:tgmux2:pad_leakage`). The
+long switch would also leave only 0.83 nA of leakage margin and 0.022x of gain
+margin (`plan:padesd:switch_leakage`).
 
 ## What is not built yet
 

@@ -161,7 +161,7 @@ Modelling choices that change the numbers:
   with PAD at 0 V (the up-diode) and 3.76 nA with PAD at VDD (the
   down-diode), at every corner.
 
-### Results (the run above, from commit 9b799ac with uncommitted changes, 28 minutes)
+### Results (the run above, from commit a74a868 in a clean clone, 30 minutes)
 
 Option a reproduces the study's figures, 1.449x and -11.08 dB at RT 25 ohm.
 
