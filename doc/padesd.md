@@ -188,7 +188,7 @@ Each corner runs at 125 C, so its cold and hot entries read the same. Most of
 the current is MT's channel with 3.3 V across it and its gates off, which the
 topology study measured at 225 nA for this size at sf_hot. The mux's
 deselected channel adds the difference between INB at the pad's level and at
-the other rail: about 70 nA at sf. The up-diode adds about 10 nA at 0 V.
+the other rail: about 69 nA at sf. The up-diode adds about 10 nA at 0 V.
 
 The probe `termination_switch` (`probes/README.md`, run on commit a74a868)
 scored nine sizes and lengths of MT on the topology study's model. Besides the
@@ -209,4 +209,6 @@ Every item below is a row of `signoff/pending`, which CI prints:
 - the `hbm` and `powerup` benches (`plan:bench:hbm`, `plan:bench:powerup`);
 - the via check and the guard-ring check, and their planted faults
   (`plan:fault:clamp_via_one`, `plan:fault:guard_ring`);
-- the sources of the ESD rule's budgets (`plan:esd:budgets`).
+- the sources of the ESD rule's budgets (`plan:esd:budgets`);
+- a mux whose off channels leak little enough for pad_leakage
+  (`plan:tgmux2:pad_leakage`).
