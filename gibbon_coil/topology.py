@@ -7,7 +7,6 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -87,12 +86,7 @@ class Limits:
 
 
 def _spec(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except OSError:
-        raise TopologyError(f"missing specification: {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TopologyError(f"{path}: not TOML ({error})") from None
+    return stack.read_specification(path, TopologyError)
 
 
 def spec_corners(path):
