@@ -202,8 +202,8 @@ def rails_supply(points):
 
 
 def figures_leak(folder):
-    pad, vt, sel, inb, ipad, _ = worst_leak(leak_points(os.path.join(folder, LEAK_LOG)))
     points = leak_points(os.path.join(folder, LEAK_LOG))
+    pad, vt, sel, inb, ipad, _ = worst_leak(points)
     return [("leak_na", abs(ipad) * 1e9), ("leak_pad_v", pad), ("leak_vt_v", vt), ("leak_sel", sel),
             ("leak_inb", inb), ("idd_off_na", abs(rails_supply(points)) * 1e9)]
 
