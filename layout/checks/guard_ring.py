@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+"""Guard-ring check of a placed cell"""
+
+import argparse
+import os
+import sys
+import tomllib
+
+import klayout.db as db
+
+# sky130 GDS layers (layer, datatype)
+DIFF = (65, 20)
+TAP = (65, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NWELL = (64, 20)
+
+# Every GDSII stream opens with a HEADER record: length 6, type 0x00, data type 0x02.
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+TAP_TYPES = ("p+", "n+")
+
+
+class RingError(Exception):
+    """One line that names the problem; the check stops with status 2."""
+
+
+def read_list(path):
+    """{device: [tap type of each ring, inner first]} from the list's [rings] table."""
+    try:
+        with open(path, "rb") as fh:
+            data = tomllib.load(fh)
+    except OSError as err:
+        raise RingError(f"cannot read list {path}: {err.strerror}")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
+        raise RingError(f"{path} is not TOML: {err}")
+    if set(data) != {"rings"} or not isinstance(data["rings"], dict):
+        raise RingError(f"{path} must hold one table [rings] and nothing else")
+    rings = data["rings"]
+    if not rings:
+        raise RingError(f"{path}: [rings] lists no device")
+    for device, types in rings.items():
+        if (not isinstance(types, list) or not types or len(set(types)) != len(types)
+                or any(t not in TAP_TYPES for t in types)):
+            raise RingError(f"{path}: {device} must list its tap types once each, from {' '.join(TAP_TYPES)}")
+    return rings
+
+
+def read_gds(path):
+    """The layout in path and its one top cell."""
+    if not os.path.isfile(path):
+        raise RingError(f"no GDS file {path}")
+    with open(path, "rb") as fh:
+        head = fh.read(len(GDS_HEADER))
+    # Check the header first: KLayout would also read OASIS, DXF or CIF here.
+    if head != GDS_HEADER:
+        raise RingError(f"{path} is not a GDS file (no GDSII header record)")
+    ly = db.Layout()
+    options = db.LoadLayoutOptions()
+    options.warn_level = 0
+    try:
+        ly.read(path, options)
+    except RuntimeError as err:
+        raise RingError(f"cannot read {path}: {str(err).splitlines()[0]}")
+    tops = ly.top_cells()
+    if len(tops) != 1:
+        names = " ".join(sorted(c.name for c in tops)) or "none"
+        raise RingError(f"{path} has {len(tops)} top cells, expected 1: {names}")
+    return ly, tops[0]
+
+
+def flat(ly, top, ld):
+    """The merged shapes of one layer over the whole hierarchy."""
+    li = ly.find_layer(*ld)
+    return db.Region() if li is None else db.Region(top.begin_shapes_rec(li)).merged()
+
+
+def tap_regions(ly, top):
+    """{type: ring material}, each with the same type drawn anywhere in n-well or not."""
+    tap, nwell = flat(ly, top, TAP), flat(ly, top, NWELL)
+    ptap, ntap = tap & flat(ly, top, PSDM), tap & flat(ly, top, NSDM)
+    # Merge with touching corners kept apart: a ring closed only at a point is open.
+    return {
+        "p+": ((ptap - nwell).merged(True, 0), ptap.merged(True, 0)),
+        "n+": ((ntap & nwell).merged(True, 0), ntap.merged(True, 0)),
+    }
+
+
+def device_diffusion(ly, top, device):
+    """The diffusion of the one instance of cell TOP_DEVICE in the top cell, in top-cell units."""
+    name = f"{top.name}_{device}"
+    placed = [inst for inst in top.each_inst() if ly.cell(inst.cell_index).name == name]
+    count = sum(inst.cell_inst.size() for inst in placed)
+    if count != 1:
+        raise RingError(f"{device}: cell {name} is placed {count} times in {top.name}, expected once")
+    li = ly.find_layer(*DIFF)
+    cell = ly.cell(placed[0].cell_index)
+    diff = db.Region() if li is None else db.Region(cell.begin_shapes_rec(li)).merged()
+    if diff.is_empty():
+        raise RingError(f"{device}: cell {name} has no diffusion ({DIFF[0]}/{DIFF[1]})")
+    return diff.transformed(placed[0].cplx_trans)
+
+
+def ring_around(region, diff):
+    """Outline of the first polygon of region with a hole that holds all of diff, or None."""
+    for poly in region.each():
+        for h in range(poly.holes()):
+            hole = db.Region(db.Polygon(list(poly.each_point_hole(h))))
+            if (diff - hole).is_empty():
+                return poly.bbox()
+    return None
+
+
+def judge(device, types, diff, regions, dbu):
+    """(passed, line) of one device."""
+    found, missing = [], []
+    for kind in types:
+        in_place, anywhere = regions[kind]
+        ring = ring_around(in_place, diff)
+        if ring is not None:
+            found.append(f"{kind} ring of {ring.width() * dbu:.3f} x {ring.height() * dbu:.3f} um")
+            continue
+        other = "n+" if kind == "p+" else "p+"
+        if ring_around(anywhere, diff) is not None:
+            well = "not inside n-well" if kind == "n+" else "in n-well"
+            missing.append(f"its {kind} tap ring is {well}")
+        elif ring_around(regions[other][1], diff) is not None and other not in types:
+            missing.append(f"no closed {kind} tap ring around its diffusion, only one of {other} tap")
+        else:
+            missing.append(f"no closed {kind} tap ring around its diffusion")
+    if missing:
+        return False, f"{device}: FAIL, {'; '.join(missing)}"
+    return True, f"{device}: PASS, {', '.join(found)}"
+
+
+def check(gds, listing):
+    """Print a line per device and the verdict; return the number of devices that fail."""
+    rings = read_list(listing)
+    ly, top = read_gds(gds)
+    diffs = {device: device_diffusion(ly, top, device) for device in rings}
+    print(f"guard_ring: {gds} (top cell {top.name}) against {listing}, devices listed: {len(rings)}")
+    regions = tap_regions(ly, top)
+    failed = []
+    for device, types in rings.items():
+        passed, line = judge(device, types, diffs[device], regions, ly.dbu)
+        print(line, flush=True)
+        if not passed:
+            failed.append(device)
+    if failed:
+        print(f"guard_ring: FAIL, {len(failed)} of {len(rings)} devices without a closed ring: {' '.join(failed)}")
+    else:
+        print(f"guard_ring: PASS, {len(rings)} of {len(rings)} devices ringed")
+    return len(failed)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("gds", help="the placed cell's GDS")
+    ap.add_argument("list", help="the devices and the tap type of each ring, TOML")
+    a = ap.parse_args(argv)
+    try:
+        failed = check(a.gds, a.list)
+    except RingError as err:
+        print(f"guard_ring.py: {err}", file=sys.stderr)
+        return 2
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

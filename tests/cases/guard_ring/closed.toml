@@ -1,0 +1,12 @@
+# A closed p+ ring around an nfet
+
+# Rectangles in um, [left, bottom, right, top], by layer. The device cell
+# ring_XM1 is placed in the top cell ring at [place]; [top] is drawn in ring.
+[place]
+at = [10.0, 20.0]
+
+[device]
+diff = [[1.0, 1.0, 3.0, 2.0]]
+nsdm = [[0.875, 0.875, 3.125, 2.125]]
+tap = [[0.0, 0.0, 4.0, 0.29], [0.0, 2.71, 4.0, 3.0], [0.0, 0.29, 0.29, 2.71], [3.71, 0.29, 4.0, 2.71]]
+psdm = [[0.0, 0.0, 4.0, 0.29], [0.0, 2.71, 4.0, 3.0], [0.0, 0.29, 0.29, 2.71], [3.71, 0.29, 4.0, 2.71]]
