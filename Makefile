@@ -32,7 +32,7 @@ PAPER = $(REFERENCES)/methodology-series-inductance-cmos-inductors.txt
 # need,TOOL: stop here, in one line, when TOOL is not on PATH.
 need = @command -v $(1) >/dev/null 2>&1 || { echo "missing tool: $(1) (needed by make $@)" >&2; exit 127; }
 
-.PHONY: all netlist devices layout digest signoff extract test pytest demo venv datasheet probes clean study study-doc tables pi pi-doc topology topology-short esd-check
+.PHONY: all netlist devices layout digest signoff extract test pytest demo venv datasheet probes clean study study-doc tables pi pi-doc topology topology-short esd-check check-rings
 all: layout
 
 # xschem wants a .xschem folder in HOME; CI's HOME may be empty.
@@ -67,6 +67,13 @@ build/gds/%.gds: build/devices/%.done layout/%.py layout/common.py
 	@test -x $(PYTHON_EXE) || { echo "missing tool: $(PYTHON_EXE), a Python with the klayout module (needed by make $@)" >&2; exit 127; }
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/$*.py --netlist build/netlist/$*.spice --devices build/devices --out $@
+
+# The guard-ring check on both cells: each listed device inside a closed ring of its tap type.
+# Both cells are checked before make stops on a failure.
+check-rings: layout
+	@status=0; for cell in $(CELLS); do \
+	  $(PYTHON_EXE) layout/checks/guard_ring.py build/gds/$$cell.gds layout/checks/$$cell.rings || status=1; \
+	done; exit $$status
 
 # Rewrite the committed layout digests after a change that is meant to move the layout;
 # a test rebuilds each layout and compares it with its digest.
@@ -157,6 +164,7 @@ test: venv netlist layout extract
 	$(call need,ngspice)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python -m pytest -q
 	$(MAKE) --no-print-directory esd-check
+	$(MAKE) --no-print-directory check-rings
 	$(MAKE) --no-print-directory topology-short
 	$(MAKE) --no-print-directory signoff
 
