@@ -82,7 +82,8 @@ def test_a_closed_ring_passes(tmp_path, case, listing):
     ("corner_point.toml", "nfet.rings", "no closed p+ tap ring around its diffusion"),
     ("wrong_type.toml", "nfet.rings", "no closed p+ tap ring around its diffusion, only one of n+ tap"),
     ("closed.toml", "pfet.rings", "no closed n+ tap ring around its diffusion, only one of p+ tap"),
-    ("nwell_short.toml", "pfet.rings", "its n+ tap ring is not inside n-well"),
+    ("nwell_short.toml", "pfet.rings", "its n+ tap ring is not all inside n-well"),
+    ("ptap_in_nwell.toml", "nfet.rings", "its p+ tap ring reaches into n-well"),
     ("pfet_closed.toml", "diode.rings", "no closed p+ tap ring around its diffusion"),
 ])
 def test_an_open_or_wrong_ring_fails(tmp_path, case, listing, why):

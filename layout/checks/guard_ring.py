@@ -122,8 +122,8 @@ def judge(device, types, diff, regions, dbu):
             continue
         other = "n+" if kind == "p+" else "p+"
         if ring_around(anywhere, diff) is not None:
-            well = "not inside n-well" if kind == "n+" else "in n-well"
-            missing.append(f"its {kind} tap ring is {well}")
+            well = "is not all inside n-well" if kind == "n+" else "reaches into n-well"
+            missing.append(f"its {kind} tap ring {well}")
         elif ring_around(regions[other][1], diff) is not None and other not in types:
             missing.append(f"no closed {kind} tap ring around its diffusion, only one of {other} tap")
         else:
