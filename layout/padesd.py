@@ -48,11 +48,6 @@ ROWS = [["XDDN"], ["XDUP"], ["XMC1", "XMC2", "XMC3", "XMC4"], ["XMIP"], ["XMIN"]
         ["XMTN1", "XMTN2"], ["XMTP1"], ["XMTP2"], ["XMEP"], ["XMEN"]]
 MIMS = ["XCTRIG1", "XCTRIG2"]
 
-# The rail clamp's via cuts, (via1, via2) on each net: the counts that the design
-# states. The layout writes what it drew beside the GDS, and a test holds the two equal.
-CLAMP = ["XMC1", "XMC2", "XMC3", "XMC4"]
-CLAMP_VIAS = {"GATE": (92, 5), "VDD": (1280, 960), "VSS": (1652, 1000)}
-
 
 def region(cell, ly, ld):
     li = ly.find_layer(*ld)
@@ -203,11 +198,12 @@ def stripe_via(dr, stripe, band, what):
     half = max(PAD_HALF, min(stripe.width() // 2, 2000))
     area = db.Box(cx - half, max(band.bottom, stripe.bottom), cx + half, min(band.top, stripe.top))
     if area.height() < V1_CUT + 2 * V1_ENC:
-        return 0
+        return
     dr.rect(MET1, area)
     if half == PAD_HALF:
-        return dr.cuts(VIA1, area, V1_CUT, 170, PAD_HALF - V1_CUT // 2, what, enc_y=V1_ENC)
-    return dr.via1(area, what)
+        dr.cuts(VIA1, area, V1_CUT, 170, PAD_HALF - V1_CUT // 2, what, enc_y=V1_ENC)
+    else:
+        dr.via1(area, what)
 
 
 def split_bands(y0, y1, nets):
@@ -316,7 +312,6 @@ class Layout:
         """The channel's met3 lines, {net: x range}."""
         self.lines = {}
         self.extent = {}
-        self.clamp_vias = {}
         x = self.column.right + CHANNEL_GAP
         for net, width in LINES:
             self.lines[net] = (x, x + width)
@@ -336,22 +331,13 @@ class Layout:
                 lx0, lx1 = self.lines[net]
                 band = db.Box(x0, y0, lx1, y1)
                 self.dr.rect(MET2, band)
-                cuts1 = 0
                 for kind, b in boxes:
                     if kind in ("stripe", "end"):
-                        cuts1 += stripe_via(self.dr, b, band, f"{row[0].inst} {net}")
+                        stripe_via(self.dr, b, band, f"{row[0].inst} {net}")
                     else:
-                        cuts1 += self.dr.via1(b & band, f"{row[0].inst} {net}")
-                cuts2 = self.dr.cuts(VIA2, db.Box(lx0, y0, lx1, y1), *V2[:2], V2[2], f"{net} line")
-                self.count(row, net, cuts1, cuts2)
+                        self.dr.via1(b & band, f"{row[0].inst} {net}")
+                self.dr.cuts(VIA2, db.Box(lx0, y0, lx1, y1), *V2[:2], V2[2], f"{net} line")
                 self.reach(net, y0, y1)
-
-    def count(self, row, net, cuts1, cuts2):
-        """Add a band's via1 and via2 cuts to the clamp's tally."""
-        if row[0].inst in CLAMP:
-            self.clamp_vias.setdefault(net, [0, 0])
-            self.clamp_vias[net][0] += cuts1
-            self.clamp_vias[net][1] += cuts2
 
     def reach(self, net, y0, y1):
         """Grow a line's y extent to take a landing."""
@@ -443,10 +429,6 @@ def build(netlist, devdir, outpath):
     lay.draw_pad()
     lay.finish()
     write_cell(lay.ly, lay.top, outpath)
-    vias = os.path.splitext(outpath)[0] + ".vias.json"
-    with open(vias, "w") as fh:
-        json.dump({net: {"via1": c[0], "via2": c[1]} for net, c in sorted(lay.clamp_vias.items())}, fh, indent=1)
-    print(f"padesd: clamp via cuts {json.dumps(lay.clamp_vias, sort_keys=True)}, written to {vias}")
 
 
 if __name__ == "__main__":

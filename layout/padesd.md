@@ -40,11 +40,6 @@ strap runs west from each plate to its line and drops a via3 array there.
 The bond pad is met5, 60 um square, above the channel, with a pad opening
 3 um inside its edge. A via3 and via4 stack joins it to the PAD line.
 
-The rail clamp's via cuts are stated once, in `CLAMP_VIAS` of
-`layout/padesd.py`: via1 and via2 on each of its nets. The layout writes the
-counts that it drew to `build/gds/padesd.vias.json`, and
-`tests/test_layout.py` holds them equal to the stated counts.
-
 | port | layer | where |
 |---|---|---|
 | PAD | met5 | the bond pad |
