@@ -32,7 +32,7 @@ PAPER = $(REFERENCES)/methodology-series-inductance-cmos-inductors.txt
 # need,TOOL: stop here, in one line, when TOOL is not on PATH.
 need = @command -v $(1) >/dev/null 2>&1 || { echo "missing tool: $(1) (needed by make $@)" >&2; exit 127; }
 
-.PHONY: all netlist devices layout digest signoff extract test pytest demo venv datasheet probes clean study study-doc tables pi pi-doc topology topology-short esd-check check-rings
+.PHONY: all netlist devices layout digest signoff extract test pytest demo venv datasheet probes clean study study-doc tables pi pi-doc topology topology-short esd-check check-rings check-vias
 all: layout
 
 # xschem wants a .xschem folder in HOME; CI's HOME may be empty.
@@ -120,6 +120,13 @@ topology: venv extract
 esd-check: venv build/netlist/padesd.spice
 	$(VENV)/bin/gibbon-coil esd-check build/netlist/padesd.spice
 
+# The via check: each cell's cuts against its list layout/checks/CELL.vias; every cell runs before it fails.
+check-vias: layout
+	@status=0; for cell in $(CELLS); do \
+	  echo "$(PYTHON_EXE) layout/checks/vias.py build/gds/$$cell.gds layout/checks/$$cell.vias"; \
+	  $(PYTHON_EXE) layout/checks/vias.py build/gds/$$cell.gds layout/checks/$$cell.vias || status=1; \
+	done; exit $$status
+
 # The study's short form, which CI runs: the termination spiral on a coarse grid at every corner and level.
 topology-short: venv extract
 	$(call need,ngspice)
@@ -165,6 +172,7 @@ test: venv netlist layout extract
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python -m pytest -q
 	$(MAKE) --no-print-directory esd-check
 	$(MAKE) --no-print-directory check-rings
+	$(MAKE) --no-print-directory check-vias
 	$(MAKE) --no-print-directory topology-short
 	$(MAKE) --no-print-directory signoff
 

@@ -180,6 +180,7 @@ the cell, the rule, the benches and their results.
     make extract   signoff extract                             build/extracted/tgmux2.spice, padesd.spice
     make esd-check gibbon-coil esd-check                       the ESD sizing rule on build/netlist/padesd.spice
     make check-rings layout/checks/guard_ring.py               the guard rings of build/gds/*.gds against layout/checks/*.rings
+    make check-vias layout/checks/vias.py                     the via cuts of each cell against layout/checks/CELL.vias
     make signoff   signoff run signoff/coilpad.toml            build/signoff/coilpad/ (report.json, spec/table.md)
     make datasheet gibbon_coil/datasheet.py                    doc/datasheet.md, from the last signoff run and layout/CELL.md
     make probes    ngspice on probes/*.sp                      build/probes/ (short simulations behind review cases)
