@@ -82,12 +82,17 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - medium
      - Two planted faults: the drain's whole via stack, caught by LVS, and
        one via of an array, caught by the via check.
-     - Not covered yet: ``plan:fault:clamp_via_one``. The via counts are
-       stated once, in ``CLAMP_VIAS`` of ``layout/padesd.py``. The drain's
-       whole via stack (``tests/faults/clamp_via_stack.patch``) fails lvs of
-       ``padesd`` in ``signoff run signoff/coilpad.toml`` on commit
-       70d58a45fb31. The same weakness on ``tgmux2`` is
-       ``plan:tgmux2:via_cut``.
+     - ``signoff run signoff/coilpad.toml --only faults`` on
+       commit 5de454b599d7: the faults check caught both patches. The drain's
+       whole via stack (``tests/faults/clamp_via_stack.patch``) fails lvs
+       of ``padesd``, and one via1 cut left out of the drain
+       (``tests/faults/clamp_via_one.patch``) makes ``make check-vias``
+       print ``vias: FAIL: clamp drain via1 1279 cuts, stated 1280``. The
+       counts are stated once, in ``layout/checks/padesd.vias`` and
+       ``layout/checks/tgmux2.vias``. ``tests/test_vias.py`` takes one via1,
+       one mcon and one via2 cut out of the built ``tgmux2``, and the check
+       fails each. The per-cut budget is a design value
+       (``plan:vias:budget``).
    * - DR9: the HBM stretch row measures junction breakdown, not the clamp
      - medium
      - The ``hbm`` bench prints the pad's peak with its reason, and the peak
