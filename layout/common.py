@@ -36,6 +36,9 @@ RING_GAP = 400        # between two rings of one tap type: hvntm.2, psdm.2 and
 IMPLANT_JOIN = 190    # half the 0.38 um nsdm and psdm spacing
 GRID = 5
 
+# Every GDSII stream opens with a HEADER record: length 6, type 0x00, data type 0x02.
+GDS_HEADER = b"\x00\x06\x00\x02"
+
 PAD_HALF = 130        # met1 under a via1 on a 0.23 um stripe: 0.26 um wide (via.4a)
 RAIL_M1_HALF = 160    # ring met1 under a rail's via1 row
 
@@ -46,6 +49,30 @@ class LayoutError(Exception):
 
 def snap(v):
     return int(round(v / GRID)) * GRID
+
+
+def read_gds(path):
+    """Return the layout in path and its one top cell."""
+    if not os.path.isfile(path):
+        raise LayoutError(f"no GDS file {path}")
+    with open(path, "rb") as fh:
+        head = fh.read(len(GDS_HEADER))
+    # Check the header first: KLayout would also read OASIS, DXF or CIF here.
+    if head != GDS_HEADER:
+        raise LayoutError(f"{path} is not a GDS file (no GDSII header record)")
+    ly = db.Layout()
+    # Silence the reader's warnings, which come before the error on a broken file.
+    options = db.LoadLayoutOptions()
+    options.warn_level = 0
+    try:
+        ly.read(path, options)
+    except RuntimeError as err:
+        raise LayoutError(f"cannot read {path}: {str(err).splitlines()[0]}")
+    tops = ly.top_cells()
+    if len(tops) != 1:
+        names = " ".join(sorted(c.name for c in tops)) or "none"
+        raise LayoutError(f"{path} has {len(tops)} top cells, expected 1: {names}")
+    return ly, tops[0]
 
 
 # ---------------------------------------------------------------- netlist

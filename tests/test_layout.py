@@ -105,7 +105,7 @@ def test_tgmux2_layout_matches_its_digest(tmp_path):
 
 
 def test_digest_refuses_a_missing_file(tmp_path):
-    one_line_failure(digest(tmp_path / "none.gds"), "digest.py", "no file")
+    one_line_failure(digest(tmp_path / "none.gds"), "digest.py", "no GDS file")
 
 
 @pytest.mark.parametrize("content, words", [

@@ -194,7 +194,7 @@ def test_current_per_cut_against_the_budget(tmp_path, current, says):
 
 def test_a_missing_gds_stops(tmp_path):
     done, out, err = run(tmp_path / "none.gds", STACK_LIST)
-    assert_stops(done, out, err, "no file", "none.gds")
+    assert_stops(done, out, err, "no GDS file", "none.gds")
 
 
 @pytest.mark.parametrize("content, words", [

@@ -8,15 +8,16 @@ import tomllib
 
 import klayout.db as db
 
+# Take the GDS reader of the layout scripts, one folder up
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from common import LayoutError, read_gds
+
 # sky130 GDS layers (layer, datatype)
 DIFF = (65, 20)
 TAP = (65, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NWELL = (64, 20)
-
-# Every GDSII stream opens with a HEADER record: length 6, type 0x00, data type 0x02.
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 TAP_TYPES = ("p+", "n+")
 
@@ -46,27 +47,6 @@ def read_list(path):
     return rings
 
 
-def read_gds(path):
-    """The layout in path and its one top cell."""
-    if not os.path.isfile(path):
-        raise RingError(f"no GDS file {path}")
-    with open(path, "rb") as fh:
-        head = fh.read(len(GDS_HEADER))
-    # Check the header first: KLayout would also read OASIS, DXF or CIF here.
-    if head != GDS_HEADER:
-        raise RingError(f"{path} is not a GDS file (no GDSII header record)")
-    ly = db.Layout()
-    options = db.LoadLayoutOptions()
-    options.warn_level = 0
-    try:
-        ly.read(path, options)
-    except RuntimeError as err:
-        raise RingError(f"cannot read {path}: {str(err).splitlines()[0]}")
-    tops = ly.top_cells()
-    if len(tops) != 1:
-        names = " ".join(sorted(c.name for c in tops)) or "none"
-        raise RingError(f"{path} has {len(tops)} top cells, expected 1: {names}")
-    return ly, tops[0]
 
 
 def flat(ly, top, ld):
@@ -160,7 +140,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         failed = check(a.gds, a.list)
-    except RingError as err:
+    except (RingError, LayoutError) as err:
         print(f"guard_ring.py: {err}", file=sys.stderr)
         return 2
     return 1 if failed else 0

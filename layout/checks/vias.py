@@ -8,8 +8,9 @@ import tomllib
 
 import klayout.db as db
 
-# Every GDSII stream opens with a HEADER record: length 6, type 0x00, data type 0x02.
-GDS_HEADER = b"\x00\x06\x00\x02"
+# Take the GDS reader of the layout scripts, one folder up
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from common import LayoutError, read_gds
 
 # sky130 GDS layers (layer, datatype)
 DIFF = (65, 20)
@@ -91,26 +92,6 @@ def read_list(path):
     return cell, stacks
 
 
-def read_gds(path):
-    """The layout in path and its one top cell."""
-    if not os.path.isfile(path):
-        raise CheckError(f"no file {path}")
-    with open(path, "rb") as fh:
-        head = fh.read(len(GDS_HEADER))
-    # Check the header first: KLayout would also read OASIS, DXF or CIF here.
-    if head != GDS_HEADER:
-        raise CheckError(f"{path} is not a GDS file (no GDSII header record)")
-    ly = db.Layout()
-    options = db.LoadLayoutOptions()
-    options.warn_level = 0
-    try:
-        ly.read(path, options)
-    except RuntimeError as err:
-        raise CheckError(f"cannot read {path}: {str(err).splitlines()[0]}")
-    tops = ly.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path} has {len(tops)} top cells, expected 1")
-    return ly, tops[0]
 
 
 # ---------------------------------------------------------------- connectivity
@@ -235,7 +216,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         lines, shortfalls = check(a.gds, a.list)
-    except CheckError as err:
+    except (CheckError, LayoutError) as err:
         print(f"vias.py: {err}", file=sys.stderr)
         return 2
     print("\n".join(lines))

@@ -28,8 +28,10 @@ specification (the configuration adds the row `mux_ron_corners`, the locked
 Ron limit at all nine corners, since the locked row's mismatch samples run at
 the typical corner only). Then the pad cell `padesd` (the bond pad, the two ESD
 diodes, the RC-triggered rail clamp and the switched termination) through
-the same flow, its ESD sizing rule (`gibbon-coil esd-check`), and its two
-benches (`leak`, `pad`); see `doc/padesd.md`. The figures and floorplans of
+the same flow, its ESD sizing rule (`gibbon-coil esd-check`), its four
+benches (`leak`, `pad`, and under stress `hbm` and `powerup`), and the
+project's two layout checks on both cells (guard rings and via counts); see
+`doc/padesd.md`. The figures and floorplans of
 both cells are in `doc/datasheet.md`, and each finding of the design review,
 with the test or run that covers it, in `doc/design_review.rst`.
 Everything not built or not met yet is listed, with its reason,
@@ -166,10 +168,35 @@ unknown kit stop it with one line and status 2. `make esd-check` runs it on the
 built netlist, and `make test` runs it after pytest. `doc/padesd.md` describes
 the cell, the rule, the benches and their results.
 
+The `hbm` bench zaps the extracted `padesd` and `tgmux2` (2 kV through
+1.5 kohm, positive and negative, PAD to VSS and PAD to VDD, chip unpowered)
+and prints the pad's peak on each path and `peak_v`, the hbm_peak row's figure.
+Its deck writes each zap's device currents to a raw file, and its post script
+prints the clamp's and each diode's peak current from them.
+
+## The layout checks
+
+    $PYTHON_EXE layout/checks/guard_ring.py GDS LIST     (make check-rings)
+    $PYTHON_EXE layout/checks/vias.py GDS LIST           (make check-vias)
+
+Two checks that signoff does not make run on each cell's GDS, with a list
+beside them that states what the design holds. `layout/checks/CELL.rings`
+names each device that a closed ring of its tap type must enclose: p+ tap
+outside n-well, or n+ tap inside n-well. `layout/checks/CELL.vias` states the
+cut count of each layer of a via stack, by net: the rail clamp's drain and
+source in `padesd`, with the 1.33 A that each stack carries within a budget
+a cut, and every net of `tgmux2`, so that one cut fewer in any array fails.
+Each prints a line per device or stack and layer, and its last line is
+`guard_ring: PASS` or `guard_ring: FAIL`, `vias: PASS` or `vias: FAIL`, with
+exit status 1 on a failure and 2 on an input that it cannot read. `make test`
+runs both after the ESD sizing rule, and signoff's faults check plants a
+removed clamp ring and one cut via in `padesd` to be caught by them.
+
 | module | does |
 |---|---|
 | `esd` | the rule: the netlist and card readers, the diode equation, the clamp's card-based current, the paths and the budgets |
 | `measure` | the post scripts of the `ron`, `iso` and `leak` benches |
+| `waveform`, `hbm` | ngspice raw files and the pad's protection devices in a netlist; the post script of the `hbm` bench |
 
 ## The flow
 
@@ -195,8 +222,9 @@ the cell, the rule, the benches and their results.
 ## Folders
 
 `xschem/` cells, symbols and benches; `layout/` Magic Tcl and KLayout Python
-(`common.py` holds the drawing steps that every cell's script shares, and
-`CELL.md` the floorplan notes that the datasheet copies);
+(`common.py` holds the drawing steps that every cell's script shares,
+`CELL.md` the floorplan notes that the datasheet copies, and `checks/` the
+project's layout checks with each cell's lists);
 `gibbon_coil/` the Python package; `signoff/` the configuration, the locked
 limits and `pending`; `tests/` with `cases/` (inputs the project writes),
 `fixtures/` (files taken from elsewhere) and `faults/` (planted-bug patches);
