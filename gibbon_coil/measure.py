@@ -38,19 +38,24 @@ def fail(path, problem):
     raise MeasureError(f"{path}: {problem}")
 
 
+def read_lines(path):
+    """The lines of a text file; a missing or unreadable file is an error."""
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            return handle.read().splitlines()
+    except FileNotFoundError:
+        fail(path, "missing file")
+    except OSError as error:
+        fail(path, f"cannot read: {error.strerror}")
+
+
 def read_table(path, columns):
     """Rows of floats from an ngspice wrdata file with wr_singlescale and wr_vecnames.
 
     The first line must name exactly `columns`; every later line must hold one
     finite number for each. Blank lines, missing fields and NaN are errors.
     """
-    try:
-        with open(path, encoding="ascii", errors="replace") as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        fail(path, "missing file")
-    except OSError as error:
-        fail(path, f"cannot read: {error.strerror}")
+    lines = read_lines(path)
     if not lines:
         fail(path, "empty file")
     header = tuple(lines[0].split())

@@ -6,17 +6,12 @@ import math
 import re
 import sys
 
+from gibbon_coil.measure import MeasureError as WaveformError
+from gibbon_coil.measure import fail, read_lines
+
 CLAMP = "sky130_fd_pr__nfet_g5v0d10v5"
 UP_DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
 DOWN_DIODE = "sky130_fd_pr__diode_pw2nd_05v5"
-
-
-class WaveformError(Exception):
-    """A raw file or netlist that cannot give a figure; str() is the one line to print."""
-
-
-def fail(path, problem):
-    raise WaveformError(f"{path}: {problem}")
 
 
 def read_raw(path):
@@ -73,13 +68,7 @@ def read_raw(path):
 
 def subcircuit_cards(path, cell):
     """[(line number, card)] of the subcircuit `cell` in a netlist, continuation lines joined."""
-    try:
-        with open(path, encoding="ascii", errors="replace") as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        fail(path, "missing file")
-    except OSError as error:
-        fail(path, f"cannot read: {error.strerror}")
+    lines = read_lines(path)
     cards, inside, found = [], False, False
     for number, line in enumerate(lines, start=1):
         text = line.strip()

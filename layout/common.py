@@ -5,6 +5,7 @@ import json
 import os
 import re
 import sys
+import tomllib
 
 import klayout.db as db
 
@@ -49,6 +50,17 @@ class LayoutError(Exception):
 
 def snap(v):
     return int(round(v / GRID)) * GRID
+
+
+def read_list(path):
+    """The TOML table of a check's list file."""
+    try:
+        with open(path, "rb") as fh:
+            return tomllib.load(fh)
+    except OSError as err:
+        raise LayoutError(f"cannot read list {path}: {err.strerror}")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
+        raise LayoutError(f"{path} is not TOML: {err}")
 
 
 def read_gds(path):

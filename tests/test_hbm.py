@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from gibbon_coil import esd, hbm, waveform
+from test_measure import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "build" / "benches" / "hbm.spice"
@@ -96,15 +97,6 @@ def post(folder):
     return subprocess.run([sys.executable, "-m", "gibbon_coil.hbm", "--dir", str(folder),
                            "--netlist", str(folder / "cells.spice")],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
-
-
-def figures(stdout):
-    out = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"not a figure line: {line!r}"
-        out[name] = float(value)
-    return out
 
 
 QUIET = [0.0] * 5

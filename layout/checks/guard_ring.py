@@ -4,13 +4,12 @@
 import argparse
 import os
 import sys
-import tomllib
 
 import klayout.db as db
 
 # Take the GDS reader of the layout scripts, one folder up
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from common import LayoutError, read_gds
+from common import LayoutError, read_gds, read_list
 
 # sky130 GDS layers (layer, datatype)
 DIFF = (65, 20)
@@ -26,15 +25,9 @@ class RingError(Exception):
     """One line that names the problem; the check stops with status 2."""
 
 
-def read_list(path):
+def read_rings(path):
     """{device: [tap type of each ring, inner first]} from the list's [rings] table."""
-    try:
-        with open(path, "rb") as fh:
-            data = tomllib.load(fh)
-    except OSError as err:
-        raise RingError(f"cannot read list {path}: {err.strerror}")
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
-        raise RingError(f"{path} is not TOML: {err}")
+    data = read_list(path)
     if set(data) != {"rings"} or not isinstance(data["rings"], dict):
         raise RingError(f"{path} must hold one table [rings] and nothing else")
     rings = data["rings"]
@@ -115,7 +108,7 @@ def judge(device, types, diff, regions, dbu):
 
 def check(gds, listing):
     """Print a line per device and the verdict; return the number of devices that fail."""
-    rings = read_list(listing)
+    rings = read_rings(listing)
     ly, top = read_gds(gds)
     diffs = {device: device_diffusion(ly, top, device) for device in rings}
     print(f"guard_ring: {gds} (top cell {top.name}) against {listing}, devices listed: {len(rings)}")

@@ -4,13 +4,12 @@
 import argparse
 import os
 import sys
-import tomllib
 
 import klayout.db as db
 
 # Take the GDS reader of the layout scripts, one folder up
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from common import LayoutError, read_gds
+from common import LayoutError, read_gds, read_list
 
 # sky130 GDS layers (layer, datatype)
 DIFF = (65, 20)
@@ -47,15 +46,9 @@ class CheckError(Exception):
 
 # ---------------------------------------------------------------- inputs
 
-def read_list(path):
+def read_stacks(path):
     """The cell name and the stacks that the list states."""
-    try:
-        with open(path, "rb") as fh:
-            data = tomllib.load(fh)
-    except OSError as err:
-        raise CheckError(f"cannot read list {path}: {err.strerror}")
-    except tomllib.TOMLDecodeError as err:
-        raise CheckError(f"{path}: not TOML: {err}")
+    data = read_list(path)
     cell = data.get("cell")
     stacks = data.get("stack")
     if not isinstance(cell, str) or not isinstance(stacks, list) or not stacks:
@@ -181,7 +174,7 @@ def count_cuts(ly, top, l2n, layer, nets, cell, stack):
 
 def check(gds, listing):
     """The report lines and the shortfalls."""
-    cell, stacks = read_list(listing)
+    cell, stacks = read_stacks(listing)
     ly, top = read_gds(gds)
     if top.name != cell:
         raise CheckError(f"{gds} holds cell {top.name}, the list {listing} is for {cell}")
