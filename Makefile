@@ -9,7 +9,7 @@ XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 VENV       := .venv
 CELLS      := tgmux2 padesd
-BENCHES    := ron iso leak pad hbm
+BENCHES    := ron iso leak pad hbm powerup
 export PDK_ROOT PDK
 
 # The commit that a signoff run judges, kept beside its run folder (signoff empties that folder),
