@@ -23,8 +23,8 @@ OP_FILE = "op.raw"
 # Settled current, 20 RC past the ramp
 SETTLE_S = 20e-6
 
-# The clamp counts as on above 1 mA: over 1000 times its off current at every corner,
-# and about a thousandth of its peak in a fast ramp.
+# The clamp counts as on above 1 mA, about three decades above its off current at the
+# leakiest corner and three decades below its peak in a fast ramp.
 ON_THRESHOLD_A = 1e-3
 
 # Supply's source and return in the deck
