@@ -156,7 +156,11 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - medium
      - A ``powerup`` bench ramps VDD and prints the clamp's peak current and
        on-time. The datasheet states the shortest safe rise time.
-     - Not covered yet: ``plan:bench:powerup``, ``plan:spec:settle_ratio``.
+     - Not covered yet: ``plan:datasheet:powerup``. The ``powerup`` bench and
+       the row settle_ratio ran in ``signoff run signoff/coilpad.toml --only
+       spec`` on commit 13e4352: 0.50 to 0.76 A for 0.86 to 1.78 us in the
+       100 ns and 1 us ramps, at most 6.09 uA in the 10 us ramp, and
+       settle_ratio 1.000 at every corner (``doc/padesd.md``).
    * - DR17: an S11 shortfall that no L can mend stopped the sizing and CI
      - medium
      - The sizing writes the best candidate by a stated rule, marks the unmet
