@@ -102,6 +102,7 @@ Note these limits of the rule:
 |---|---|---|
 | leak | `xschem/leak.sch` | `leak_na`: the largest pad current with the termination off, the pad and VT at 0 V and 3.3 V, SEL and INB at 0 V and 3.3 V, on padesd and tgmux2 with the mux input A on PAD and TT on PAD; `idd_off_na`: VDD's current with every port at a rail (the clamp's off current and the wells' leakage) |
 | pad | `xschem/pad.sch` | the pad's capacitance at 100 MHz with TT open, and with TT on PAD and TEN low; the termination's resistance (RT and MT) at 1 MHz with TEN high, at each pad level 0, 0.825, 1.65, 2.475 and 3.3 V with VT at the level |
+| powerup | `xschem/powerup.sch` | for VDD ramps of 100 ns, 1 us, 10 us and 1 ms, and for the pad driven first: the clamp's peak current, its on-time above 1 mA and its current 20 us after the ramp; `clamp_off_na`, its DC off current with VDD at 3.3 V; `settle_ratio`, the largest of the settled currents over the off current (`python3 -m gibbon_coil.powerup`) |
 
 The leak bench holds the pad at exactly 0 V and moves every other source by the
 pad's level. The kit's diodes keep an inner node about 1e-11 ohm from the
@@ -201,12 +202,58 @@ the row until tgmux2's off channels leak less (`plan:tgmux2:pad_leakage`). The
 long switch would also leave only 0.83 nA of leakage margin and 0.022x of gain
 margin (`plan:padesd:switch_leakage`).
 
+### Power-up
+
+An RC-triggered clamp conducts while VDD rises faster than its trigger node
+follows. The `powerup` bench measures how much current the clamp draws while
+VDD comes up, and the row `settle_ratio` of `signoff/coilpad.toml` holds that
+the clamp lets go once the supply is up. Each VDD ramp runs from an unpowered
+start. In the pad-first case, the pad is driven to 3.3 V through 50 ohm while
+the supply is off, and the supply ramps in 100 ns 10 us later. The supply
+only sources current, as a regulator's pass device does. While it is off, the
+rail holds 1 nF of decoupling and a 100 kohm divider to VSS, and the pad
+charges it through the up-diode. The post reads each finger's channel current
+from the run's raw files and adds them up.
+
+The figures below come from `signoff run signoff/coilpad.toml --only spec` on
+commit 13e4352. The on-time is the time that the clamp's current stays above
+1 mA.
+
+| corner | 100 ns: peak, mA | 100 ns: on, us | 1 us: peak, mA | 1 us: on, us | 10 us: peak, uA | 1 ms: peak, nA | pad first: peak, mA | pad first: on, us | off current, nA | settle_ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 651 | 1.16 | 642 | 1.30 | 0.13 | 2.15 | 42.8 | 2.00 | 1.27 | 1.000000 |
+| ss_cold | 689 | 1.37 | 688 | 1.45 | 0.00413 | 0.0167 | 49.4 | 2.63 | 0.000874 | 1.000000 |
+| ss_hot | 525 | 1.59 | 522 | 1.78 | 2.38 | 119 | 41.9 | 2.77 | 119 | 1.000000 |
+| ff_cold | 755 | 0.86 | 727 | 0.97 | 0.00554 | 0.0768 | 43.4 | 1.64 | 0.00867 | 1.000000 |
+| ff_hot | 572 | 1.04 | 543 | 1.27 | 2.47 | 495 | 37.4 | 1.77 | 495 | 0.999999 |
+| sf_cold | 760 | 1.28 | 757 | 1.36 | 0.0445 | 0.198 | 47.5 | 3.49 | 0.0362 | 1.000000 |
+| sf_hot | 579 | 1.55 | 571 | 1.73 | 6.09 | 1116 | 44.5 | 2.51 | 1116 | 1.000000 |
+| fs_cold | 683 | 0.91 | 670 | 1.04 | 0.000414 | 0.00621 | 34.3 | 1.71 | 0.000207 | 1.000000 |
+| fs_hot | 517 | 1.07 | 500 | 1.30 | 0.868 | 52.2 | 29.1 | 1.93 | 52.2 | 1.000001 |
+
+VDD must rise in 10 us or more for the clamp's peak current to stay under
+10 mA. Of the bench's four ramps, 10 us is the shortest that keeps it there
+at every corner. Its largest peak is 6.09 uA, at sf_hot. A ramp of 1 us or
+faster turns the clamp fully on, and it then draws 0.50 to 0.76 A for 0.86
+to 1.78 us. The bench does not run a ramp between 1 us and 10 us, so the limit
+lies somewhere in that range. In the 1 ms ramp the clamp never leaves its
+off current, so at the hot corners the ramp's peak is the settled current.
+
+Note that a pad driven before VDD turns the clamp on as well. The pad raises
+the rail through the up-diode faster than the trigger follows, and the clamp
+conducts until the trigger catches up. The pad's 50 ohm source sets the
+current: 29 to 49 mA for 1.64 to 3.49 us.
+
+settle_ratio is 1.000 at every corner. Twenty microseconds after each ramp, the
+clamp's current equals its DC off current within one part in a million.
+
 ## What is not built yet
 
 Every item below is a row of `signoff/pending`, which CI prints:
 
 - the rf rows on the extracted padesd (`plan:topology:padesd`, `plan:bench:rf`);
-- the `hbm` and `powerup` benches (`plan:bench:hbm`, `plan:bench:powerup`);
+- the `hbm` bench (`plan:bench:hbm`);
+- the shortest safe VDD rise time in the datasheet (`plan:datasheet:powerup`);
 - the via check and the guard-ring check, and their planted faults
   (`plan:fault:clamp_via_one`, `plan:fault:guard_ring`);
 - the sources of the ESD rule's budgets (`plan:esd:budgets`);
