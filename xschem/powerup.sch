@@ -79,7 +79,7 @@ tran 20n 30u
 write ramp_10u.raw
 destroy all
 
-* Take steps of the trigger's RC on the slow ramp, the largest that still follow TRIG
+* Step at most the trigger's RC on the slow ramp
 alter @vsup[pwl] = [ 0 0 1m $&vrail ]
 tran 1u 1.02m
 write ramp_1m.raw
