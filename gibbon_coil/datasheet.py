@@ -10,6 +10,12 @@ from pathlib import Path
 
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 
+# The powerup bench's VDD ramps, shortest first, and the clamp current that this datasheet
+# calls safe at power-up: a stated value, about 1/50 of what the fast ramps draw.
+RAMPS = (("ramp_100n", "100 ns"), ("ramp_1u", "1 us"), ("ramp_10u", "10 us"), ("ramp_1m", "1 ms"))
+SAFE_PEAK_MA = 10.0
+PAD_FIRST = ("pad_first", "pad driven first from 50 ohm, then VDD in 100 ns")
+
 
 class DatasheetError(Exception):
     pass
@@ -51,13 +57,13 @@ def name_rows(table, spec):
     return named
 
 
-def benches_with_post(config_text):
-    """Names of the configuration's benches that have a post script."""
+def benches(config_text):
+    """{name: has a post script} of the configuration's benches."""
     try:
-        benches = tomllib.loads(config_text).get("bench", [])
+        listed = tomllib.loads(config_text).get("bench", [])
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"the configuration is not TOML: {error}") from None
-    return {bench["name"] for bench in benches if bench.get("post")}
+    return {bench["name"]: bool(bench.get("post")) for bench in listed}
 
 
 def worst_detail(folder, row, posted):
@@ -75,7 +81,50 @@ def worst_detail(folder, row, posted):
     return ", ".join(f"{name} = {float(value):.4g}" for name, value in pairs)
 
 
-def render(cells, rows, figures, run, details, layouts):
+def powerup_peaks(folder):
+    """{ramp: (worst peak mA, its corner, on-time us there)} over the corners of the powerup bench."""
+    corners = sorted(path for path in (folder / "spec" / "powerup").glob("*") if path.is_dir())
+    if not corners:
+        raise DatasheetError(f"{folder}/spec/powerup holds no corner: the run made no powerup bench")
+    worst = {}
+    for corner in corners:
+        log = corner / "post.log"
+        if not log.is_file():
+            raise DatasheetError(f"{log} is missing")
+        values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text())}
+        for ramp, _ in (*RAMPS, PAD_FIRST):
+            if f"{ramp}_peak_ma" not in values or f"{ramp}_on_us" not in values:
+                raise DatasheetError(f"{log} has no {ramp}_peak_ma or {ramp}_on_us")
+            peak = values[f"{ramp}_peak_ma"]
+            if ramp not in worst or peak > worst[ramp][0]:
+                worst[ramp] = (peak, corner.name, values[f"{ramp}_on_us"])
+    return worst
+
+
+def powerup_section(worst):
+    """The clamp's peak at each VDD ramp, and the shortest ramp that keeps it under SAFE_PEAK_MA."""
+    out = ["", "## Power-up", "",
+           "The rail clamp conducts while VDD rises faster than its RC trigger follows. The table gives "
+           "the clamp's peak current for each VDD ramp of the powerup bench, the largest over the corners, "
+           "with its on-time (the time above 1 mA) at that corner.", "",
+           "| VDD ramp, 0 to 3.3 V | peak, mA | corner | on-time, us |", "|---|---|---|---|"]
+    out += [f"| {label} | {worst[ramp][0]:.4g} | {worst[ramp][1]} | {worst[ramp][2]:.3g} |"
+            for ramp, label in (*RAMPS, PAD_FIRST)]
+    safe = [index for index in range(len(RAMPS)) if all(worst[ramp][0] < SAFE_PEAK_MA for ramp, _ in RAMPS[index:])]
+    out.append("")
+    if not safe:
+        out.append(f"Even the slowest VDD ramp of the bench draws {SAFE_PEAK_MA:g} mA or more at some corner.")
+        return out
+    ramp, label = RAMPS[safe[0]]
+    text = (f"The shortest VDD rise time that keeps the clamp's peak current under {SAFE_PEAK_MA:g} mA at every "
+            f"corner is {label} (at most {worst[ramp][0]:.3g} mA, at {worst[ramp][1]}).")
+    if safe[0]:
+        text += f" The bench runs no ramp between {RAMPS[safe[0] - 1][1]} and {label}."
+    out.append(text)
+    return out
+
+
+def render(cells, rows, figures, run, details, layouts, powerup=None):
     measured = [row for row in rows if row["Worst"]]
     unmeasured = [row for row in rows if not row["Worst"]]
     out = [f"# {', '.join(cells)}: datasheet", "",
@@ -97,6 +146,8 @@ def render(cells, rows, figures, run, details, layouts):
     out += ["", "What the bench printed at each worst point (a channel or input 0 is A, 1 is B; a level is "
             "that input's DC level in volts):", ""]
     out += [f"- {row['name']} at {row['Where']}: {details[row['name']]}" for row in measured]
+    if powerup is not None:
+        out += powerup_section(powerup)
     out += ["", "## Rows not measured in this run", ""]
     for row in unmeasured:
         why = ("a stretch row: it gates nothing and is not on signoff/pending; its bench is not built yet"
@@ -159,7 +210,8 @@ def main(argv=None):
             if not source.is_file():
                 raise DatasheetError(f"{source} is missing")
             spec += spec_rows(source.read_text())
-        posted = benches_with_post(Path(args.config).read_text())
+        listed = benches(Path(args.config).read_text())
+        posted = {name for name, post in listed.items() if post}
         cells = args.cell or ["tgmux2"]
         notes = args.layout or [f"layout/{cell}.md" for cell in cells]
         if len(notes) != len(cells):
@@ -168,7 +220,8 @@ def main(argv=None):
         rows = name_rows(parse_table(table_path.read_text()), spec)
         details = {row["name"]: worst_detail(folder, row, posted) for row in rows if row["Worst"]}
         layouts = [layout_notes(Path(path)) for path in notes]
-        Path(args.out).write_text(render(cells, rows, run["figures"], run, details, layouts))
+        powerup = powerup_peaks(folder) if "powerup" in listed else None
+        Path(args.out).write_text(render(cells, rows, run["figures"], run, details, layouts, powerup))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -123,3 +123,53 @@ def test_cells_and_floorplan_notes_must_pair(tmp_path, capsys):
     args = _args(folder, tmp_path / "out.md") + ["--cell", "tgmux2", "--cell", "padesd"]
     assert datasheet.main(args) == 1
     assert "2 cells and 1 floorplan notes" in capsys.readouterr().err
+
+
+# --- the power-up section ---------------------------------------------------------------------------
+
+def _powerup_logs(folder, peaks):
+    """A powerup post.log at each corner: peaks maps corner to (100 ns, 1 us, 10 us, 1 ms, pad first) in mA."""
+    for corner, values in peaks.items():
+        log = folder / "spec" / "powerup" / corner / "post.log"
+        log.parent.mkdir(parents=True)
+        names = [ramp for ramp, _ in datasheet.RAMPS] + [datasheet.PAD_FIRST[0]]
+        log.write_text("".join(f"{name}_peak_ma = {value}\n{name}_on_us = {value / 500}\n"
+                               for name, value in zip(names, values)))
+
+
+@pytest.mark.parametrize("peaks, worst_10us, shortest", [
+    ({"ff_cold": (700, 690, 0.006, 1e-6, 40), "sf_hot": (600, 580, 0.009, 1e-3, 45)}, "| 10 us | 0.009 | sf_hot |", "10 us"),
+    ({"ff_cold": (700, 690, 0.009, 1e-6, 40), "sf_hot": (600, 580, 0.006, 1e-3, 45)}, "| 10 us | 0.009 | ff_cold |", "10 us"),
+    ({"ff_cold": (700, 9.99, 0.006, 1e-6, 40), "sf_hot": (600, 5, 0.009, 1e-3, 45)}, "| 10 us | 0.009 | sf_hot |", "1 us"),
+    ({"ff_cold": (700, 10.01, 0.006, 1e-6, 40), "sf_hot": (600, 5, 0.009, 1e-3, 45)}, "| 10 us | 0.009 | sf_hot |", "10 us"),
+])
+def test_the_powerup_section_takes_the_worst_corner_and_the_shortest_safe_ramp(tmp_path, peaks, worst_10us, shortest):
+    folder = tmp_path / "run"
+    _powerup_logs(folder, peaks)
+    text = "\n".join(datasheet.powerup_section(datasheet.powerup_peaks(folder)))
+    print(text)
+    assert worst_10us in text
+    assert f"under {datasheet.SAFE_PEAK_MA:g} mA at every corner is {shortest} " in text
+
+
+def test_a_ramp_past_the_safe_peak_after_a_safe_one_moves_the_shortest_safe_ramp(tmp_path):
+    folder = tmp_path / "run"
+    _powerup_logs(folder, {"tt": (700, 5, 12, 1, 40)})
+    text = "\n".join(datasheet.powerup_section(datasheet.powerup_peaks(folder)))
+    assert "corner is 1 ms " in text and "between 10 us and 1 ms" in text
+
+
+@pytest.mark.parametrize("spoil, says", [("missing", "post.log is missing"), ("garbled", "has no ramp_100n_peak_ma"),
+                                         ("none", "holds no corner")])
+def test_a_missing_or_garbled_powerup_log_fails(tmp_path, spoil, says):
+    folder = tmp_path / "run"
+    _powerup_logs(folder, {"tt": (700, 600, 0.01, 1e-6, 40)})
+    log = folder / "spec" / "powerup" / "tt" / "post.log"
+    if spoil == "missing":
+        log.unlink()
+    elif spoil == "garbled":
+        log.write_text("not figures\n")
+    else:
+        shutil.rmtree(folder / "spec" / "powerup" / "tt")
+    with pytest.raises(datasheet.DatasheetError, match=says):
+        datasheet.powerup_peaks(folder)
