@@ -172,7 +172,13 @@ The `hbm` bench zaps the extracted `padesd` and `tgmux2` (2 kV through
 1.5 kohm, positive and negative, PAD to VSS and PAD to VDD, chip unpowered)
 and prints the pad's peak on each path and `peak_v`, the hbm_peak row's figure.
 Its deck writes each zap's device currents to a raw file, and its post script
-prints the clamp's and each diode's peak current from them.
+prints the clamp's and each diode's peak current from them. The `powerup` bench
+ramps VDD from 0 to 3.3 V in 100 ns, 1 us, 10 us and 1 ms, and drives the pad
+before VDD once. It prints the clamp's peak current and on-time in each case,
+and `settle_ratio`, the clamp's current 20 us after the ramp over its DC off
+current, which the project's row of that name holds at or under 2. The
+datasheet states the shortest VDD rise time that keeps the clamp's peak
+current under 10 mA at every corner.
 
 ## The layout checks
 
@@ -196,7 +202,7 @@ removed clamp ring and one cut via in `padesd` to be caught by them.
 |---|---|
 | `esd` | the rule: the netlist and card readers, the diode equation, the clamp's card-based current, the paths and the budgets |
 | `measure` | the post scripts of the `ron`, `iso` and `leak` benches |
-| `waveform`, `hbm` | ngspice raw files and the pad's protection devices in a netlist; the post script of the `hbm` bench |
+| `waveform`, `hbm`, `powerup` | ngspice raw files and the pad's protection devices in a netlist; the post scripts of the `hbm` and `powerup` benches |
 
 ## The flow
 

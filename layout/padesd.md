@@ -19,6 +19,9 @@ Each device keeps the guard ring that its generator draws: a p+ tap ring
 around every nfet, the down-diode and the resistors, and an n+ tap ring in
 the n-well around every pfet and the up-diode, which also has an outer p+
 ring. Every row is aligned on the channel side, so that its bands are short.
+The guard-ring check (`make check-rings`) holds the rings of the two diodes,
+the clamp and the trigger inverter closed and of their tap type, as
+`layout/checks/padesd.rings` lists them.
 
 Every net leaves its devices on horizontal met2 bands. A band crosses the
 met1 of its own net (source and drain stripes, a diode's stripe, a ring's
@@ -39,6 +42,11 @@ channel, turned so that the met4 strip of the bottom plate faces up. A met4
 strap runs west from each plate to its line and drops a via3 array there.
 The bond pad is met5, 60 um square, above the channel, with a pad opening
 3 um inside its edge. A via3 and via4 stack joins it to the PAD line.
+
+The rail clamp's drain and source carry the whole zap, 1.33 A. Their cut
+counts on each layer, from licon up to via2, are stated once, in
+`layout/checks/padesd.vias`, and the via check (`make check-vias`) holds the
+drawn counts to them and 1.33 A over each count to its budget a cut.
 
 | port | layer | where |
 |---|---|---|

@@ -9,7 +9,8 @@ and draws the wiring in KLayout.
 | bottom | MNI, MPI, MNA, MNB | gate contacts facing up, all on one line; MPI sits under MPA and shares its n-well |
 
 Each device keeps its own guard ring from the generator (p+ tap around the
-nfets, n+ tap around the pfets). The two rows are kept apart by the spacing
+nfets, n+ tap around the pfets), and the guard-ring check (`make check-rings`)
+holds all six closed and of their tap type (`layout/checks/tgmux2.rings`). The two rows are kept apart by the spacing
 rule between an n+ tap in the n-well and a p+ tap, and by the channel in which
 the select lines cross.
 
@@ -31,6 +32,11 @@ The rails are met2: VDD over the top sides of the pfets' rings, VSS over the
 bottom sides of the nfets' rings. MPI's ring is tied up to MPA's ring, and
 MNI's ring down to the VSS rail, in met1, so that each source has a metal path
 to its rail and none through a well.
+
+Every via array is redundant, so one missing cut changes neither LVS nor the
+capacitance-only extraction. `layout/checks/tgmux2.vias` states the cut count
+of each layer on each labelled net and in the whole cell, and the via check
+(`make check-vias`) holds the drawing to it.
 
 | port | layer | where |
 |---|---|---|
