@@ -82,22 +82,30 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - medium
      - Two planted faults: the drain's whole via stack, caught by LVS, and
        one via of an array, caught by the via check.
-     - ``signoff run signoff/coilpad.toml --only faults`` on
-       commit 5de454b599d7: the faults check caught both patches. The drain's
-       whole via stack (``tests/faults/clamp_via_stack.patch``) fails lvs
-       of ``padesd``, and one via1 cut left out of the drain
-       (``tests/faults/clamp_via_one.patch``) makes ``make check-vias``
-       print ``vias: FAIL: clamp drain via1 1279 cuts, stated 1280``. The
-       counts are stated once, in ``layout/checks/padesd.vias`` and
-       ``layout/checks/tgmux2.vias``. ``tests/test_vias.py`` takes one via1,
-       one mcon and one via2 cut out of the built ``tgmux2``, and the check
-       fails each. The per-cut budget is a design value
-       (``plan:vias:budget``).
+     - ``.ci/run`` in a clean clone of commit aaba344b4c2e: signoff's faults
+       check caught both patches. The drain's whole via stack
+       (``tests/faults/clamp_via_stack.patch``) fails lvs of ``padesd``, and
+       one via1 cut left out of the drain (``tests/faults/clamp_via_one.patch``)
+       makes ``make check-vias`` print ``vias: FAIL: clamp drain via1 1279
+       cuts, stated 1280``. The counts are stated once, in
+       ``layout/checks/padesd.vias`` and ``layout/checks/tgmux2.vias``, and
+       both built cells pass. ``tests/test_vias.py`` takes one via1, one
+       mcon and one via2 cut out of the built ``tgmux2``, and the check fails
+       each. The per-cut budget is a design value (``plan:vias:budget``).
    * - DR9: the HBM stretch row measures junction breakdown, not the clamp
      - medium
-     - The ``hbm`` bench prints the pad's peak with its reason, and the peak
-       at the mux input. The ESD sizing rule states the sizes.
-     - Not covered yet: ``plan:bench:hbm``.
+     - The ``hbm`` bench prints the pad's peak on each path and the peak at
+       the mux, with the clamp's and each diode's current, so that the row
+       shows which element carries the zap. The ESD sizing rule states the
+       sizes.
+     - ``.ci/run`` in a clean clone of commit aaba344b4c2e: the ``hbm`` bench on
+       the extracted ``padesd`` and ``tgmux2`` reads peak_v 6.25 V at tt and
+       6.85 V at fs_hot, the worst of the nine corners. On the positive zap
+       to VSS the up-diode and the clamp carry 1.25 to 1.27 A and the
+       down-diode 3.1 mA at most, so no junction breaks down. With the
+       termination spiral the mux input is the pad. ``tests/test_hbm.py``
+       holds the source into a short to the standard's waveform and the
+       clamp's current to the source's within 5 %.
    * - DR10: slow and cold was not a corner of the specification
      - medium
      - Nine corners, so that no corner's worst is assumed.
@@ -115,12 +123,12 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - An RC-triggered clamp of about 1 us drives the wide nfet through one
        inverter. This departs from the grounded-gate clamp that the first
        description named.
-     - Not covered yet: ``plan:bench:hbm``, for the zap on the extracted
-       cell. ``padesd`` is built with the RC-triggered clamp (commit 70d58a4,
-       ``doc/padesd.md``). The case is shown by the probe ``clamp_trigger``
-       (``make probes``, tt, run on commit e5b44f362343): grounded gate, pad
-       11.74 V and 1.24 A in the down-diode's breakdown; RC-triggered, pad
-       6.11 V.
+     - ``.ci/run`` in a clean clone of commit aaba344b4c2e: on the extracted
+       ``padesd`` the RC-triggered clamp carries 1.25 to 1.27 A of the
+       positive zap to VSS at every corner, with the pad at 5.86 to 6.85 V
+       (``doc/padesd.md``). The grounded-gate case is shown by the probe
+       ``clamp_trigger`` (``make probes``, tt, run on commit e5b44f362343):
+       pad 11.74 V and 1.24 A in the down-diode's breakdown.
    * - DR13: the plan said the nfet card breaks down near 12.6 V
      - medium
      - The plan now says what the cards hold. The ESD sizing rule keeps the
@@ -156,11 +164,12 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - medium
      - A ``powerup`` bench ramps VDD and prints the clamp's peak current and
        on-time. The datasheet states the shortest safe rise time.
-     - Not covered yet: ``plan:datasheet:powerup``. The ``powerup`` bench and
-       the row settle_ratio ran in ``signoff run signoff/coilpad.toml --only
-       spec`` on commit 13e4352: 0.50 to 0.76 A for 0.86 to 1.78 us in the
-       100 ns and 1 us ramps, at most 6.09 uA in the 10 us ramp, and
-       settle_ratio 1.000 at every corner (``doc/padesd.md``).
+     - ``.ci/run`` in a clean clone of commit aaba344b4c2e: ramps of 100 ns and
+       1 us draw 0.50 to 0.76 A for 0.86 to 1.78 us, the 10 us ramp at most
+       6.09 uA (sf_hot), and a pad driven first 29 to 49 mA. The row
+       settle_ratio reads 1.000 at every corner. ``doc/datasheet.md`` states
+       10 us as the shortest rise time that keeps the clamp under 10 mA at
+       every corner, and that no ramp between 1 us and 10 us was run.
    * - DR17: an S11 shortfall that no L can mend stopped the sizing and CI
      - medium
      - The sizing writes the best candidate by a stated rule, marks the unmet

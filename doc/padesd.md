@@ -7,14 +7,13 @@ extraction. The spiral is not in this cell. The top cell draws it from PAD to
 TT.
 
 Every figure in this document comes from one of these runs, each on commit
-70d58a45fb31 unless it says otherwise:
+aaba344b4c2e unless it says otherwise:
 
-- `signoff run signoff/coilpad.toml` (`make signoff`) in a clean clone, verdict
-  OPEN. Its figures are also in `doc/datasheet.md`.
-- `gibbon-coil esd-check build/netlist/padesd.spice` (`make esd-check`) in the
-  same clone.
+- `.ci/run` in a clean clone, which runs `make test`: pytest, the ESD sizing
+  rule, the two layout checks and `signoff run signoff/coilpad.toml`, verdict
+  OPEN. Its signoff figures are also in `doc/datasheet.md`.
 - `gibbon-coil pi --dout 214 --turns 4 --width 12 --space 1.6 --corner NAME`
-  for the spiral's resistance at each corner.
+  for the spiral's resistance at each corner, on commit 70d58a45fb31.
 
 ## Ports
 
@@ -93,8 +92,11 @@ Note these limits of the rule:
 - The rule's clamp voltage is 13.8 % below a DC ngspice run of the same clamp
   at tt (4.65 V against 5.39 V, `tests/test_esd.py`). With the simulated clamp
   the worst path would be about 7.1 V (`plan:esd:clamp_method`).
-- The zap's own waveform is not simulated here. The `hbm` bench is not built
-  yet (`plan:bench:hbm`).
+- The rule takes its elements at tt and 27 C. The `hbm` bench below
+  simulates the zap on the extraction at every corner. At tt the bench reads
+  6.25 V on the positive path to VSS, 2.2 % under the rule's 6.38 V (held by
+  `tests/test_hbm.py`), but its worst corner, fs_hot, reads 6.85 V without
+  any bus resistance.
 
 ## Benches
 
@@ -102,6 +104,7 @@ Note these limits of the rule:
 |---|---|---|
 | leak | `xschem/leak.sch` | `leak_na`: the largest pad current with the termination off, the pad and VT at 0 V and 3.3 V, SEL and INB at 0 V and 3.3 V, on padesd and tgmux2 with the mux input A on PAD and TT on PAD; `idd_off_na`: VDD's current with every port at a rail (the clamp's off current and the wells' leakage) |
 | pad | `xschem/pad.sch` | the pad's capacitance at 100 MHz with TT open, and with TT on PAD and TEN low; the termination's resistance (RT and MT) at 1 MHz with TEN high, at each pad level 0, 0.825, 1.65, 2.475 and 3.3 V with VT at the level |
+| hbm | `xschem/hbm.sch` | for 2 kV zaps from PAD to VSS and from PAD to VDD, positive and negative, chip unpowered, on padesd and tgmux2 with A on PAD and TT on PAD: the pad's peak against the zap's return on each path, `peak_v` (the largest, row hbm_peak), the zap's peak current and the peak at OUT; the clamp's and each diode's peak current (`python3 -m gibbon_coil.hbm`) |
 | powerup | `xschem/powerup.sch` | for VDD ramps of 100 ns, 1 us, 10 us and 1 ms, and for the pad driven first: the clamp's peak current, its on-time above 1 mA and its current 20 us after the ramp; `clamp_off_na`, its DC off current with VDD at 3.3 V; `settle_ratio`, the largest of the settled currents over the off current (`python3 -m gibbon_coil.powerup`) |
 
 The leak bench holds the pad at exactly 0 V and moves every other source by the
@@ -113,10 +116,12 @@ for the same reason. Run either one at a corner with
 
 ## Results
 
-signoff passes drc, lvs and pex for padesd, and its three planted faults are
+signoff passes drc, lvs and pex for padesd, and its five planted faults are
 caught: the halved diode width in the layout script and the cut via stack of
-the clamp's drain by lvs, and the halved diode width in the schematic by the
-ESD sizing rule. The cell is 137.2 x 520.6 um (71 419 um^2), with 2158 fF of
+the clamp's drain by lvs, the halved diode width in the schematic by the ESD
+sizing rule, the clamp drawn without its guard ring by the guard-ring check,
+and one via1 cut left out of the clamp's drain by the via check. The cell is
+137.2 x 520.6 um (71 419 um^2), with 2158 fF of
 wiring capacitance.
 
 ### The pad's capacitance
@@ -202,6 +207,63 @@ the row until tgmux2's off channels leak less (`plan:tgmux2:pad_leakage`). The
 long switch would also leave only 0.83 nA of leakage margin and 0.022x of gain
 margin (`plan:padesd:switch_leakage`).
 
+### Human-body-model zaps
+
+The `hbm` bench zaps the extracted padesd and tgmux2 with the chip unpowered.
+The source is 100 pF charged to 2 kV, discharged through 1.5 kohm and 2.5 uH.
+Into a short it peaks at 1.281 A after a 10 to 90 % rise of 3.82 ns and
+decays with 148.3 ns (`tests/test_hbm.py`). The test holds the peak to
+1.33 A and the decay to 150 ns, each within 10 %, and the rise to the 2 to
+10 ns that the human-body-model standard (ANSI/ESDA/JEDEC JS-001) allows. The zapped
+rail goes to the source's return through 1 mohm. The other rail floats on
+10 pF and 10 Mohm, which stand for the rest of the chip. VT, TEN, INB and SEL
+float on 100 Mohm to VSS, TT sits on PAD and OUT carries 0.5 pF. The diodes
+keep the kit's own series resistance (rs_int). The extraction holds no wire
+resistance, so no bus drop is in these figures.
+
+| corner | PAD to VSS, positive, V | PAD to VSS, negative, V | PAD to VDD, positive, V | PAD to VDD, negative, V | peak_v, V |
+|---|---|---|---|---|---|
+| tt | 6.25 | 0.97 | 1.06 | 6.16 | 6.25 |
+| ss_cold | 6.09 | 1.01 | 1.17 | 5.93 | 6.09 |
+| ss_hot | 6.83 | 0.87 | 0.87 | 6.83 | 6.83 |
+| ff_cold | 5.86 | 1.01 | 1.17 | 5.69 | 5.86 |
+| ff_hot | 6.64 | 0.87 | 0.87 | 6.63 | 6.64 |
+| sf_cold | 5.86 | 1.01 | 1.17 | 5.70 | 5.86 |
+| sf_hot | 6.63 | 0.87 | 0.87 | 6.62 | 6.63 |
+| fs_cold | 6.09 | 1.01 | 1.17 | 5.93 | 6.09 |
+| fs_hot | 6.85 | 0.87 | 0.87 | 6.84 | 6.85 |
+
+The hbm_peak row (at most 9 V, a stretch row) holds at every corner, with
+6.85 V at fs_hot the worst. Every zap takes the path that the ESD sizing rule
+counts on. On the positive zap to VSS the up-diode and the clamp carry the
+whole zap, and the down-diode carries only the 1.6 to 3.1 mA that charge
+its junction, so it never breaks down. The table gives the device currents at tt
+and at fs_hot, the worst corner. Each is the peak of largest magnitude, and
+a diode's current is positive from anode to cathode.
+
+| corner | path | zap, A | clamp, A | up-diode, A | down-diode, A | OUT, V |
+|---|---|---|---|---|---|---|
+| tt | PAD to VSS, positive | 1.277 | 1.267 | 1.266 | -0.0020 | 6.19 |
+| tt | PAD to VSS, negative | -1.281 | 0.000 | -0.0013 | 1.234 | -0.68 |
+| tt | PAD to VDD, positive | 1.281 | 0.000 | 1.272 | -0.0019 | 0.79 |
+| tt | PAD to VDD, negative | -1.277 | 1.266 | -0.0014 | 1.226 | -5.96 |
+| fs_hot | PAD to VSS, positive | 1.277 | 1.246 | 1.269 | -0.0024 | 6.80 |
+| fs_hot | PAD to VSS, negative | -1.281 | 0.000 | -0.0012 | 1.226 | -0.49 |
+| fs_hot | PAD to VDD, positive | 1.281 | 0.000 | 1.276 | -0.0023 | 0.63 |
+| fs_hot | PAD to VDD, negative | -1.277 | 1.246 | -0.0012 | 1.218 | -6.59 |
+
+The forward diode carries 95.5 to 99.6 % of the zap's peak current. The
+devices that carry the rest were not resolved. On the two clamp paths the
+peak at OUT, behind the unpowered mux, stays within 0.3 V of the pad's. The
+mux input is the pad itself with the termination spiral, so it sees the
+peaks of the first table.
+
+At fs_hot the bench reads 0.47 V above the ESD sizing rule's 6.38 V, which
+takes its elements at tt and counts 0.67 V of bus drop. With that bus drop
+added by hand, the worst path would reach about 7.5 V, still under 9 V and under the
+down-diode's breakdown of 9.63 V at fs (`plan:esd:budgets`,
+`plan:esd:clamp_method`).
+
 ### Power-up
 
 An RC-triggered clamp conducts while VDD rises faster than its trigger node
@@ -215,9 +277,7 @@ rail holds 1 nF of decoupling and a 100 kohm divider to VSS, and the pad
 charges it through the up-diode. The post reads each finger's channel current
 from the run's raw files and adds them up.
 
-The figures below come from `signoff run signoff/coilpad.toml --only spec` on
-commit 13e4352. The on-time is the time that the clamp's current stays above
-1 mA.
+The on-time is the time that the clamp's current stays above 1 mA.
 
 | corner | 100 ns: peak, mA | 100 ns: on, us | 1 us: peak, mA | 1 us: on, us | 10 us: peak, uA | 1 ms: peak, nA | pad first: peak, mA | pad first: on, us | off current, nA | settle_ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -231,8 +291,7 @@ commit 13e4352. The on-time is the time that the clamp's current stays above
 | fs_cold | 683 | 0.91 | 670 | 1.04 | 0.000414 | 0.00621 | 34.3 | 1.71 | 0.000207 | 1.000000 |
 | fs_hot | 517 | 1.07 | 500 | 1.30 | 0.868 | 52.2 | 29.1 | 1.93 | 52.2 | 1.000001 |
 
-VDD must rise in 10 us or more for the clamp's peak current to stay under
-10 mA. Of the bench's four ramps, 10 us is the shortest that keeps it there
+Of the bench's four ramps, 10 us is the shortest that keeps it there
 at every corner. Its largest peak is 6.09 uA, at sf_hot. A ramp of 1 us or
 faster turns the clamp fully on, and it then draws 0.50 to 0.76 A for 0.86
 to 1.78 us. The bench does not run a ramp between 1 us and 10 us, so the limit
@@ -241,21 +300,79 @@ off current, so at the hot corners the ramp's peak is the settled current.
 
 Note that a pad driven before VDD turns the clamp on as well. The pad raises
 the rail through the up-diode faster than the trigger follows, and the clamp
-conducts until the trigger catches up. The pad's 50 ohm source sets the
-current: 29 to 49 mA for 1.64 to 3.49 us.
+conducts until the trigger catches up. It draws 29 to 49 mA for 1.64 to
+3.49 us.
 
 settle_ratio is 1.000 at every corner. Twenty microseconds after each ramp, the
 clamp's current equals its DC off current within one part in a million.
+
+### Crossings
+
+The named corners tie res and cap to the process corner. Once, outside CI,
+the `hbm` and `powerup` benches also ran at four crossings, from a temporary
+configuration that includes `signoff/coilpad.toml` and adds the corners:
+ss at -40 C with res and cap low, ff at 125 C with res and cap high, fs at
+-40 C with res and cap high, and sf at 125 C with res and cap low
+(`signoff sim`, the `hbm` bench on commit e4021e7, whose deck is the same on
+aaba344, and the `powerup` bench on commit aaba344). The supply is 3.3 V at
+every corner of the specification, so there is no low-supply crossing. peak_v read 6.09,
+6.64, 6.09 and 6.63 V, inside the named corners' 5.86 to 6.85 V.
+settle_ratio read 1.000 at each. The 10 us ramp's peak reached 9.85 uA at
+ff with res and cap high, above the named corners' 6.09 uA and still three
+decades under 10 mA. Nothing broke, and no crossing became a corner of the
+configuration.
+
+### Layout checks
+
+Two checks of the project read each cell's GDS against a list beside them
+(`layout/checks/`). `make check-rings` and `make check-vias` run them, and
+`make test` runs both after the ESD sizing rule.
+
+The guard-ring check takes the tap, implants and n-well of the whole
+hierarchy and requires, for each device that `CELL.rings` lists, a ring of
+its tap type with a hole that holds all of the device's diffusion: p+ tap
+outside n-well around an n-type device, n+ tap inside n-well around a p-type
+one. A ring that closes only at a corner point counts as open.
+
+| cell | device | rings, inner first | result |
+|---|---|---|---|
+| padesd | XDDN | p+, 2.02 x 101.02 um | pass |
+| padesd | XDUP | n+, 2.02 x 101.02 um; p+, 3.40 x 102.40 um | pass |
+| padesd | XMC1 to XMC4 | p+, 9.53 x 51.91 um each | pass |
+| padesd | XMIP | n+, 4.79 x 26.96 um | pass |
+| padesd | XMIN | p+, 3.21 x 11.91 um | pass |
+| tgmux2 | XMPA, XMPB | n+, 21.38 x 11.96 um each | pass |
+| tgmux2 | XMPI | n+, 9.53 x 6.96 um | pass |
+| tgmux2 | XMNA, XMNB | p+, 9.53 x 11.91 um each | pass |
+| tgmux2 | XMNI | p+, 4.79 x 6.91 um | pass |
+
+The via check follows connectivity from the diffusion up to met3, names each
+net by its port label, and counts the cuts of each layer on the net. For the
+clamp it counts the cuts within the rows of XMC1 to XMC4, with licon, mcon
+and via1 over their diffusion, and holds 1.33 A over each stated count to
+2 mA a cut. That budget is a design value of the project: the kit's only via
+currents, in its standard cells' technology LEF, are DC electromigration
+limits, and no document on this machine gives a failure current for a
+pulse of about 150 ns (`plan:vias:budget`).
+
+| stack | licon | mcon | via1 | via2 | largest current a cut |
+|---|---|---|---|---|---|
+| clamp drain, VDD | 2940 | 2780 | 1280 | 960 | 1.385 mA, via2 |
+| clamp source, VSS | 3528 | 3336 | 1536 | 960 | 1.385 mA, via2 |
+
+Each count is drawn exactly as stated. In `tgmux2` the list states every
+cut of each labelled net and of the whole cell, and the drawing matches it,
+so one cut fewer in any array fails. `tests/test_vias.py` takes one via1 cut
+of the VSS rail, one mcon of MNA and one via2 of the OUT spine out of the
+built `tgmux2`, and `tests/test_guard_ring.py` cuts each side of XMPA's ring
+in turn: the check fails each time.
 
 ## What is not built yet
 
 Every item below is a row of `signoff/pending`, which CI prints:
 
 - the rf rows on the extracted padesd (`plan:topology:padesd`, `plan:bench:rf`);
-- the `hbm` bench (`plan:bench:hbm`);
-- the shortest safe VDD rise time in the datasheet (`plan:datasheet:powerup`);
-- the via check and the guard-ring check, and their planted faults
-  (`plan:fault:clamp_via_one`, `plan:fault:guard_ring`);
-- the sources of the ESD rule's budgets (`plan:esd:budgets`);
+- the sources of the ESD rule's budgets and of the via check's budget
+  (`plan:esd:budgets`, `plan:vias:budget`);
 - a mux whose off channels leak little enough for pad_leakage
   (`plan:tgmux2:pad_leakage`).
