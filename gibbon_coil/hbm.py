@@ -1,11 +1,10 @@
 """Figures of the hbm bench"""
 
 # Use the standard library only, as the other post scripts do.
-import argparse
 import os
 import sys
 
-from gibbon_coil.waveform import WaveformError, protection, read_raw, role_current
+from gibbon_coil.waveform import WaveformError, post_main, protection, read_raw, role_current
 
 # The deck's four runs, each written to hbm_PATH.raw, and its instance of padesd.
 PATHS = ("pos_vss", "neg_vss", "pos_vdd", "neg_vdd")
@@ -51,24 +50,7 @@ def figures(folder, netlist):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m gibbon_coil.hbm", description=__doc__.splitlines()[0])
-    parser.add_argument("--dir", help="the run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--netlist", help="the cells of the run (default: $SIGNOFF_NETLIST)")
-    args = parser.parse_args(argv)
-    folder = args.dir or os.environ.get("SIGNOFF_DIR")
-    netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
-    try:
-        if not folder or not os.path.isdir(folder):
-            raise WaveformError(f"{folder or '(none)'}: no run folder: give --dir or set SIGNOFF_DIR")
-        if not netlist:
-            raise WaveformError("no netlist of the run: give --netlist or set SIGNOFF_NETLIST")
-        values = figures(folder, netlist)
-    except WaveformError as error:
-        print(f"hbm: {error}", file=sys.stderr)
-        return 1
-    for name, value in values:
-        print(f"{name} = {value!r}")
-    return 0
+    return post_main("hbm", figures, argv)
 
 
 if __name__ == "__main__":

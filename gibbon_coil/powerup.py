@@ -1,7 +1,6 @@
 """Figures of the power-up bench."""
 
 # Use the standard library only: signoff runs the post with whatever python3 is on PATH.
-import argparse
 import os
 import sys
 
@@ -36,7 +35,7 @@ LEVEL_TOL = 0.01
 TIME_TOL = 1e-9
 
 
-class PowerupError(Exception):
+class PowerupError(waveform.WaveformError):
     """A run folder that cannot give a figure; str() is the one line to print."""
 
 
@@ -154,26 +153,7 @@ def figures(folder, netlist):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m gibbon_coil.powerup", description=__doc__.splitlines()[0])
-    parser.add_argument("--dir", help="the run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--netlist", help="the cells' netlist (default: $SIGNOFF_NETLIST, else cells.spice in the run folder)")
-    args = parser.parse_args(argv)
-    folder = args.dir or os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise PowerupError("no run folder: give --dir or set SIGNOFF_DIR")
-        if not os.path.isdir(folder):
-            raise PowerupError(f"{folder}: not a folder")
-        netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST") or os.path.join(folder, "cells.spice")
-        values = figures(folder, netlist)
-    except (PowerupError, waveform.WaveformError) as error:
-        print(f"powerup: {error}", file=sys.stderr)
-        return 1
-
-    # Print each figure in full: repr reads back as the same float, so no rounding hides a limit
-    for name, value in values:
-        print(f"{name} = {value!r}")
-    return 0
+    return waveform.post_main("powerup", figures, argv)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,10 @@
 """Waveforms of the pad benches"""
 
 # Use the standard library only, as the other post scripts do.
+import argparse
 import array
 import math
+import os
 import re
 import sys
 
@@ -131,3 +133,31 @@ def role_current(vectors, prefix, devices, where):
         vector = vectors[name]
         total = list(vector) if total is None else [a + b for a, b in zip(total, vector)]
     return total
+
+
+def post_main(name, figures, argv=None):
+    """The command line of a post script that reads raw files: figures(folder, netlist) -> [(name, value)].
+
+    The folder and netlist default to signoff's $SIGNOFF_DIR and $SIGNOFF_NETLIST, else the folder's
+    cells.spice. A WaveformError stops it with one line and status 1.
+    """
+    parser = argparse.ArgumentParser(prog=f"python3 -m gibbon_coil.{name}", description=f"Figures of the {name} bench")
+    parser.add_argument("--dir", help="the run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--netlist", help="the cells of the run (default: $SIGNOFF_NETLIST, else cells.spice in the run folder)")
+    args = parser.parse_args(argv)
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise WaveformError("no run folder: give --dir or set SIGNOFF_DIR")
+        if not os.path.isdir(folder):
+            raise WaveformError(f"{folder}: not a folder")
+        netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST") or os.path.join(folder, "cells.spice")
+        values = figures(folder, netlist)
+    except WaveformError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+
+    # Print each figure in full: repr reads back as the same float, so no rounding hides a limit
+    for figure, value in values:
+        print(f"{figure} = {value!r}")
+    return 0
