@@ -40,8 +40,6 @@ def read_rings(path):
     return rings
 
 
-
-
 def flat(ly, top, ld):
     """The merged shapes of one layer over the whole hierarchy."""
     li = ly.find_layer(*ld)

@@ -85,8 +85,6 @@ def read_stacks(path):
     return cell, stacks
 
 
-
-
 # ---------------------------------------------------------------- connectivity
 
 def extract(ly, top):
