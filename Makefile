@@ -32,7 +32,7 @@ PAPER = $(REFERENCES)/methodology-series-inductance-cmos-inductors.txt
 # need,TOOL: stop here, in one line, when TOOL is not on PATH.
 need = @command -v $(1) >/dev/null 2>&1 || { echo "missing tool: $(1) (needed by make $@)" >&2; exit 127; }
 
-.PHONY: all netlist devices layout digest signoff extract test pytest demo venv datasheet probes clean study study-doc tables pi pi-doc topology topology-short esd-check check-rings check-vias
+.PHONY: all netlist devices layout digest signoff extract test pytest demo venv datasheet probes clean study study-doc tables pi pi-doc topology topology-short size size-doc esd-check check-rings check-vias
 all: layout
 
 # xschem wants a .xschem folder in HOME; CI's HOME may be empty.
@@ -132,6 +132,17 @@ topology-short: venv extract
 	$(call need,ngspice)
 	$(VENV)/bin/gibbon-coil topology --form short --out build/topology-short --doc build/topology-short/topology.md
 
+# The sizing: the spiral's shape on the extracted padesd and tgmux2, build/size/spiral.toml
+# (signoff holds design/spiral.toml equal to it). About 2 minutes on 8 cores.
+size: venv extract
+	$(call need,ngspice)
+	$(VENV)/bin/gibbon-coil size --out build/size
+
+# The sizing with doc/sizing.md and its plot; the document names the commit it was made from.
+size-doc: venv extract
+	$(call need,ngspice)
+	$(VENV)/bin/gibbon-coil size --out build/size --doc doc/sizing.md --commit "$$($(call doc_commit,doc/sizing.md))"
+
 # Rewrite the package's copy of the paper's tables from a copy of the paper.
 tables: venv
 	@test -n "$(REFERENCES)" || { echo "make tables needs REFERENCES=FOLDER, the folder of the paper's copy" >&2; exit 1; }
@@ -174,6 +185,7 @@ test: venv netlist layout extract
 	$(MAKE) --no-print-directory check-rings
 	$(MAKE) --no-print-directory check-vias
 	$(MAKE) --no-print-directory topology-short
+	$(MAKE) --no-print-directory size
 	$(MAKE) --no-print-directory signoff
 
 # The main job on the embedded default: the inductance-model study, the pi model of the default spiral,

@@ -132,6 +132,46 @@ def topology_command(args):
     return 0
 
 
+def size_command(args):
+    import os
+
+    from gibbon_coil import greenhouse, pimodel, size, stack, topology
+
+    try:
+        corners = topology.spec_corners(args.spec)
+        limits = topology.spec_limits(args.spec)
+        stack_values = stack.read(args.kit)
+        model = study.chosen_closed_form(study.range_agreement(greenhouse.layers(stack_values)))
+        settings = size.Settings(Path(args.out), Path(args.extracted), os.environ.get("PDK_ROOT") or "", model,
+                                 args.workers or os.cpu_count() or 1)
+        if not settings.pdk_root:
+            raise size.SizeError("PDK_ROOT is not set: the decks include the kit's models under it")
+        size.cells_text(settings.extracted)
+        topology.clean(settings.out)
+        result = size.run(settings, size.Grid(), corners, limits, stack_values)
+    except (size.SizeError, topology.TopologyError, pimodel.PiError, stack.StackError, study.StudyError,
+            ShapeError) as error:
+        print(f"gibbon-coil size: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(size.summary_lines(result)))
+    try:
+        out = Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        (out / "spiral.toml").write_text(size.toml_text(result))
+        tt = result.pis.get("tt", next(iter(result.pis.values())))
+        (out / "spiral_pi.spice").write_text(pimodel.spice_text(tt))
+        print(f"size: wrote {out / 'spiral.toml'} and {out / 'spiral_pi.spice'}")
+        if args.doc:
+            from gibbon_coil import size_report
+
+            written = size_report.write_doc(result, Path(args.doc), args.commit)
+            print(f"size: wrote {', '.join(str(path) for path in written)}")
+    except OSError as error:
+        print(f"gibbon-coil size: cannot write: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def esd_check_command(args):
     import os
 
@@ -183,6 +223,15 @@ def main(argv=None):
     topology.add_argument("--out", default="build/topology", help="folder for the decks and the CSV tables")
     topology.add_argument("--doc", help="write the study's document here")
     topology.add_argument("--commit", default="with no commit named", help="the commit that the document names")
+    sizing = commands.add_parser("size", help="the spiral's shape on the extracted padesd and tgmux2")
+    sizing.add_argument("--extracted", default="build/extracted", help="the folder of padesd.spice and tgmux2.spice")
+    sizing.add_argument("--spec", default="signoff/coilpad.limits.toml", help="the specification: corners and rows")
+    sizing.add_argument("--kit", default="sky130", help="the kit read under PDK_ROOT")
+    sizing.add_argument("--workers", type=int, help="ngspice runs and screening processes at once (default: the "
+                        "machine's cores)")
+    sizing.add_argument("--out", default="build/size", help="folder for the decks, spiral.toml and spiral_pi.spice")
+    sizing.add_argument("--doc", help="write the sizing's document here, and its plot beside it")
+    sizing.add_argument("--commit", default="with no commit named", help="the commit that the document names")
     esd_check = commands.add_parser("esd-check", help="the ESD sizing rule of padesd: the four zap paths against "
                                     "their limits, and the current budgets of the diodes and the clamp")
     esd_check.add_argument("netlist", help="the xschem netlist of padesd")
@@ -192,7 +241,7 @@ def main(argv=None):
                            "(default /opt/pdk)")
     args = parser.parse_args(argv)
     commands_run = {"study": study_command, "pi": pi_command, "topology": topology_command,
-                    "esd-check": esd_check_command}
+                    "size": size_command, "esd-check": esd_check_command}
     return commands_run[args.command](args)
 
 

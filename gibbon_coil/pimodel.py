@@ -1,5 +1,6 @@
 """The spiral's lumped pi model."""
 
+import functools
 import math
 from dataclasses import dataclass
 
@@ -151,7 +152,7 @@ def factor_text(model, factor_form):
 
 
 def build(spiral, stack_values, corner, model, factors=models.Factors(), factor_form="none",
-          lead_length=geometry.LEAD_LENGTH):
+          lead_length=geometry.LEAD_LENGTH, rho_si=None):
     """Yue and Wong's pi model of a drawable spiral at a corner, with Ls from `model` and its factors.
 
     Ls must lie within LS_TOLERANCE of the Greenhouse sum of the track and the
@@ -161,6 +162,7 @@ def build(spiral, stack_values, corner, model, factors=models.Factors(), factor_
     each end is half the met5 track's capacitance to substrate, area and
     fringe; Csi and Rsi follow the end's share of the area. End B, where the
     underpass comes out, also carries the underpass's own capacitance and area.
+    The substrate's resistivity is the stated one unless `rho_si` gives another.
     """
     if factor_form not in FACTOR_FORMS:
         raise PiError(f"unknown factor form {factor_form!r}; the forms are {', '.join(FACTOR_FORMS)}")
@@ -170,7 +172,7 @@ def build(spiral, stack_values, corner, model, factors=models.Factors(), factor_
         ls = models.adjusted_inductance(model, spiral, factors)
     except geometry.ShapeError as error:
         raise PiError(f"{factor_text(model, factor_form)} leaves this spiral no effective shape: {error}") from None
-    sums = greenhouse.of(spiral, greenhouse.layers(stack_values), lead_length)
+    sums = _sums(spiral, greenhouse.layers(stack_values), lead_length)
     if abs(ls / sums.spiral - 1) > LS_TOLERANCE:
         raise PiError(f"Ls by {factor_text(model, factor_form)} is {ls * 1e9:.4f} nH and the Greenhouse sum of "
                       f"track and underpass {sums.spiral * 1e9:.4f} nH: they part by "
@@ -198,7 +200,9 @@ def build(spiral, stack_values, corner, model, factors=models.Factors(), factor_
     cox_b = cox_a + met4.area_cap[corner.cap].value * bridge_area + met4.fringe_cap[corner.cap].value * 2 * bridge.length
     areas = (half_area, half_area + bridge_area)
     eps_si = stack.STATED["eps_si"].value * stack.EPS0
-    rho_si, t_si = stack.STATED["rho_si"].value, stack.STATED["t_si"].value
+    t_si = stack.STATED["t_si"].value
+    if rho_si is None:
+        rho_si = stack.STATED["rho_si"].value
     return PiModel(
         spiral, corner, model, factors, length, bridge.length, bridge.crossings, ls, r5, r4,
         met5.resistance.sheet_at(corner.res, corner.temp) * met5.thickness.value,
@@ -206,6 +210,10 @@ def build(spiral, stack_values, corner, model, factors=models.Factors(), factor_
         met5.thickness.value, met4.thickness.value, cs, (cox_a, cox_b),
         tuple(area * eps_si / t_si for area in areas), tuple(rho_si * t_si / area for area in areas),
         factor_form, sums.spiral, sums.lead, lead_length, r5_lead, r4_lead)
+
+
+# Keep each shape's sum: the sizing builds the same shape at every corner
+_sums = functools.lru_cache(maxsize=65536)(greenhouse.of)
 
 
 def network(pi, frequency):
