@@ -81,7 +81,7 @@ digest: layout
 	@mkdir -p tests/cases/layout
 	$(foreach cell,$(CELLS),$(PYTHON_EXE) layout/digest.py build/gds/$(cell).gds > tests/cases/layout/$(cell).digest &&) true
 
-signoff: netlist layout
+signoff: netlist layout build/size/spiral.toml
 	$(call need,signoff)
 	$(call need,ngspice)
 	$(call need,netgen)
@@ -133,8 +133,10 @@ topology-short: venv extract
 	$(VENV)/bin/gibbon-coil topology --form short --out build/topology-short --doc build/topology-short/topology.md
 
 # The sizing: the spiral's shape on the extracted padesd and tgmux2, build/size/spiral.toml
-# (signoff holds design/spiral.toml equal to it). About 2 minutes on 8 cores.
-size: venv extract
+# (signoff holds design/spiral.toml equal to it). About 3 minutes on 8 cores.
+size: build/size/spiral.toml
+build/size/spiral.toml: $(CELLS:%=build/extracted/%.spice) $(wildcard gibbon_coil/*.py) signoff/coilpad.limits.toml \
+  | venv
 	$(call need,ngspice)
 	$(VENV)/bin/gibbon-coil size --out build/size
 
@@ -185,16 +187,17 @@ test: venv netlist layout extract
 	$(MAKE) --no-print-directory check-rings
 	$(MAKE) --no-print-directory check-vias
 	$(MAKE) --no-print-directory topology-short
-	$(MAKE) --no-print-directory size
 	$(MAKE) --no-print-directory signoff
 
 # The main job on the embedded default: the inductance-model study, the pi model of the default spiral,
-# then the cells built and signed off.
+# the cells built and extracted, the spiral sized on them, and the cells signed off.
 demo: venv netlist layout
 	$(call need,signoff)
 	$(VENV)/bin/gibbon-coil study --out build/study
 	@echo
 	$(VENV)/bin/gibbon-coil pi $(PI_SPIRAL) --out build/pi
+	@echo
+	$(MAKE) --no-print-directory size
 	@$(RUN_COMMIT)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/coilpad.toml
 	@echo; echo "== specification table (build/signoff/coilpad/spec/table.md)"; cat build/signoff/coilpad/spec/table.md

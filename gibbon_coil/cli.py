@@ -147,6 +147,9 @@ def size_command(args):
         if not settings.pdk_root:
             raise size.SizeError("PDK_ROOT is not set: the decks include the kit's models under it")
         size.cells_text(settings.extracted)
+
+        # Remove the last run's output first, so that a failed run leaves none for signoff to compare
+        (settings.out / "spiral.toml").unlink(missing_ok=True)
         topology.clean(settings.out)
         result = size.run(settings, size.Grid(), corners, limits, stack_values)
     except (size.SizeError, topology.TopologyError, pimodel.PiError, stack.StackError, study.StudyError,

@@ -27,7 +27,7 @@ D_OUT_MAX = 250e-6
 L_WINDOW = (3.0e-9, 6.0e-9)
 COARSE_SPACES_TENTHS = (16, 20, 25, 30, 40, 50)
 FINE_SHAPES = 3
-FINE_SPACE_TENTHS = 4
+FINE_SPACE_TENTHS = 10
 FINE_D_OUT_TENTHS = 20
 
 # The short list that ngspice runs with each spiral in the deck, each at the three Ls scales
@@ -290,7 +290,9 @@ def bandwidths(magnitude):
     x = np.log10(T.FREQUENCY)
     d0 = np.take_along_axis(db, (i - 1)[..., None], -1)[..., 0]
     d1 = np.take_along_axis(db, i[..., None], -1)[..., 0]
-    edge = 10 ** (x[i - 1] + (target[..., 0] - d0) * (x[i] - x[i - 1]) / (d1 - d0))
+    # Interpolate only where a point fell below; the other rows are NaN anyway
+    with np.errstate(divide="ignore", invalid="ignore"):
+        edge = 10 ** (x[i - 1] + (target[..., 0] - d0) * (x[i] - x[i - 1]) / (d1 - d0))
     edge = np.where(first == 0, T.FREQUENCY[0], edge)
     return np.where(found, edge, np.nan)
 
@@ -397,8 +399,9 @@ def pick(evaluated, limits):
     """The kept shape of {Spiral: Figures}, and whether it holds every constraint.
 
     Among the shapes that hold every row at each Ls scale and the self-resonance, the largest
-    worst gain; gains within GAIN_TIE go to the lesser peaking, then to the lesser area. Where
-    none holds, the least S11 shortfall, then the largest gain, each at the worst of the scales.
+    worst gain at the nominal Ls; gains within GAIN_TIE go to the lesser peaking, then to the
+    lesser area. Where none holds, the least S11 shortfall, then the largest gain, each at the
+    worst of the three scales.
     """
     if not evaluated:
         raise SizeError("no candidates to choose from")
@@ -438,7 +441,6 @@ class Settings:
     pdk_root: str
     model: str
     workers: int
-    rho_si: float | None = None  # the substrate's resistivity, ohm m; None: the stated value
 
 
 def run_ngspice(deck, count, data_file, columns):
@@ -451,17 +453,13 @@ def run_ngspice(deck, count, data_file, columns):
         raise SizeError("missing tool: ngspice") from None
     log = done.stdout + done.stderr
     (deck.parent / "run.log").write_text(log)
-    check_log(done.returncode, log, deck, count)
-    data = T.read_runs(deck.parent / data_file, count, columns)
+    T.check_log(done.returncode, log, deck, count, "size_runs", SizeError)
+    try:
+        data = T.read_runs(deck.parent / data_file, count, columns)
+    except T.TopologyError as error:
+        raise SizeError(str(error)) from None
     (deck.parent / data_file).unlink()
     return data
-
-
-def check_log(returncode, text, deck, count):
-    try:
-        T.check_log(returncode, text.replace(f"size_runs = {count}", f"topology_runs = {count}"), deck, count)
-    except T.TopologyError as error:
-        raise SizeError(str(error).replace("topology_runs", "size_runs")) from None
 
 
 def run_deck(folder, text, count, data_file, columns):

@@ -733,15 +733,16 @@ def cells_text(circuit, settings):
     return "\n".join(cells)
 
 
-def check_log(returncode, text, deck, count):
-    """Stop with one line where ngspice failed, printed an error or did not finish every run."""
+def check_log(returncode, text, deck, count, marker="topology_runs", error=TopologyError):
+    """Stop with one line where ngspice failed, printed an error or did not finish every run: the deck's
+    last echo is the line `marker = count`."""
     for line in text.splitlines():
         if re.match(r"\s*(error|.*simulation\(s\) aborted|.*fatal)", line, re.IGNORECASE):
-            raise TopologyError(f"ngspice failed on {deck}: {line.strip()}")
+            raise error(f"ngspice failed on {deck}: {line.strip()}")
     if returncode != 0:
-        raise TopologyError(f"ngspice failed on {deck}: exit status {returncode}")
-    if f"topology_runs = {count}" not in text:
-        raise TopologyError(f"ngspice did not finish {deck}: no line 'topology_runs = {count}'")
+        raise error(f"ngspice failed on {deck}: exit status {returncode}")
+    if not re.search(rf"^{marker} = {count}$", text, re.MULTILINE):
+        raise error(f"ngspice did not finish {deck}: no line '{marker} = {count}'")
 
 
 def write_job(job, settings, materials):

@@ -21,7 +21,9 @@ see `doc/pimodel.md`. The topology study (`gibbon-coil topology`), which
 scores where the spiral and the termination sit on the extracted mux with the
 pi model of each candidate, over the corners, pad levels and mux states, and
 finds the pad's capacitance window and the termination window; see
-`doc/topology.md`. Then the mux `tgmux2`, from its xschem schematic through
+`doc/topology.md`. The sizing (`gibbon-coil size`), which picks the
+termination spiral's shape on the extracted `padesd` and `tgmux2` and writes
+it to `design/spiral.toml`; see `doc/sizing.md`. Then the mux `tgmux2`, from its xschem schematic through
 Magic's device generators, a KLayout placement and routing, DRC, LVS,
 extraction, and its two benches (`ron`, `iso`) at the nine corners of the
 specification (the configuration adds the row `mux_ron_corners`, the locked
@@ -40,8 +42,8 @@ in `signoff/pending`; CI prints that list.
 ## Set-up: two commands
 
     make demo     # runs the inductance-model study on the paper's four inductors and the pi model of the
-                  # default spiral, builds the netlists and layouts, runs signoff, prints the
-                  # specification table and the open items
+                  # default spiral, builds the netlists and layouts, sizes the spiral on the extracted
+                  # cells, runs signoff, prints the specification table and the open items
     make test     # the whole flow from source, the tests (pytest in a venv), then signoff on what was just built
 
 `make test` is what CI (`.ci/run`) runs. Both create the venv `.venv` that they
@@ -152,6 +154,33 @@ still keeps the best by a stated rule, says which rows fail, and exits 0.
 |---|---|
 | `topology`, `topology_report` | the decks, their runs and figures, the passes of the study; the tables in `build/topology/` and `doc/topology.md` |
 
+## The sizing
+
+    gibbon-coil size [--extracted DIR] [--spec FILE] [--workers N] [--out DIR] [--doc FILE --commit TEXT]
+
+It picks the termination spiral's shape for the arrangement that the topology
+study chose, at the track width that the study fixed with RT: the turns in
+quarters, the spacing and the outer diameter in steps of 0.1 um, inside the
+met5 rules and d_out of at most 250 um. Each corner runs a network deck of the
+extracted `padesd` and `tgmux2` with the spiral's place open and a deck with
+its ends joined, and every shape of the pruned grid is joined to that network
+with its own pi model at each corner. The best shapes then run in ngspice with
+the spiral in the deck, at 0.9, 1.0 and 1.1 times Ls, and the pick is made on
+those figures: the largest worst bandwidth gain with S11, the bandwidth and the
+self-resonance held at every corner, level and mux state. It writes
+`build/size/spiral.toml` and `build/size/spiral_pi.spice` (`make size`, about
+three minutes on 8 cores). `design/spiral.toml` is the committed copy, and
+signoff's `[[rebuilt]]` holds the two equal, so CI sizes the spiral again from
+the extractions that it has just made. Where no shape holds every row, it still
+writes the best by a stated rule with the unmet rows, and exits 0. A missing
+extraction or tool, an ngspice run that fails or stops early and a garbled line
+of its output stop it with one line and status 1. `make size-doc` also rewrites
+`doc/sizing.md` and its plot `doc/sizing.png`.
+
+| module | does |
+|---|---|
+| `size`, `size_report` | the decks, the network, the screen, the pick and `spiral.toml`; `doc/sizing.md` and its plot |
+
 ## The pad cell and the ESD sizing rule
 
     gibbon-coil esd-check NETLIST [--spec FILE] [--kit NAME]
@@ -224,6 +253,8 @@ removed clamp ring and one cut via in `padesd` to be caught by them.
     make tables    python -m gibbon_coil.paper                 gibbon_coil/data/paper_tables.toml (REFERENCES=FOLDER, the paper's folder)
     make topology  gibbon-coil topology --form full --doc      build/topology/*.csv, doc/topology.md
     make topology-short  gibbon-coil topology --form short     build/topology-short/ (run by make test)
+    make size      gibbon-coil size                            build/size/spiral.toml, spiral_pi.spice (before make signoff)
+    make size-doc  gibbon-coil size --doc                      doc/sizing.md, doc/sizing.png
 
 ## Folders
 
@@ -234,5 +265,6 @@ project's layout checks with each cell's lists);
 `gibbon_coil/` the Python package; `signoff/` the configuration, the locked
 limits and `pending`; `tests/` with `cases/` (inputs the project writes),
 `fixtures/` (files taken from elsewhere) and `faults/` (planted-bug patches);
-`probes/` short simulations that answered review cases; `doc/` the datasheet,
-the study, the pi model, the topology study and the review table. `build/` is never committed.
+`probes/` short simulations that answered review cases; `design/` the
+committed sizes (`spiral.toml`, which the sizing writes); `doc/` the datasheet,
+the study, the pi model, the topology study, the sizing and the review table. `build/` is never committed.
