@@ -2,8 +2,6 @@
 
 import concurrent.futures
 import math
-import os
-import subprocess
 import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -180,21 +178,26 @@ def _control(lines):
     return [*lines, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
 
-def _ac():
-    return f"ac dec {T.POINTS_PER_DECADE} {T.SWEEP_START:g} {T.SWEEP_STOP:g}"
-
-
-def _first_written(lines, index):
+def run_lines(index, data_file, vectors):
+    """One AC run that appends `vectors` {name: expression} to the data file; the first run writes the header."""
+    lines = [f"ac dec {T.POINTS_PER_DECADE} {T.SWEEP_START:g} {T.SWEEP_STOP:g}",
+             *(f"let {name} = {expression}" for name, expression in vectors.items()),
+             f"wrdata {data_file} {' '.join(vectors)}"]
     if index == 0:
         lines += ["set appendwrite", "unset wr_vecnames"]
+    return lines + ["destroy all"]
 
 
 # The network deck: the spiral's place open, 1 A into pad or into tt, in both mux states; the joined
 # deck: padesd's TT on PAD. One copy a deck, because ngspice's time grows faster than the copies.
 STATES = ("selected", "deselected")
-NETWORK_COLUMNS = ("frequency", "pad_r", "pad_i", "tt_r", "tt_i", "out_r", "out_i")
+NETWORK_VECTORS = {f"{node}_{part}": f"{part_of}(v({node}))" for node in ("pad", "tt", "out")
+                   for part, part_of in (("r", "real"), ("i", "imag"))}
+NETWORK_COLUMNS = ("frequency", *NETWORK_VECTORS)
+DIRECT_VECTORS = {"sr": "real(v(xs.pad))", "si": "imag(v(xs.pad))", "dr": "real(v(xd.pad))",
+                  "di": "imag(v(xd.pad))", "so": "mag(v(xs.out))"}
 JOINED_COLUMNS = T.JOINED_COLUMNS
-DIRECT_COLUMNS = T.SPIRAL_COLUMNS
+DIRECT_COLUMNS = ("frequency", *DIRECT_VECTORS)
 
 
 def network_deck(corner, levels, extracted, pdk_root):
@@ -207,12 +210,8 @@ def network_deck(corner, levels, extracted, pdk_root):
             lines.append(f"alter vsel dc = {corner.vdd if state == 'selected' else 0:g}")
             for into in ("pad", "tt"):
                 lines += [f"* {state}, 1 A into {into}", f"alter @ipad[acmag] = {1 if into == 'pad' else 0}",
-                          f"alter @itt[acmag] = {1 if into == 'tt' else 0}", _ac(),
-                          *(f"let {node}_{part} = {part_of}(v({node}))" for node in ("pad", "tt", "out")
-                            for part, part_of in (("r", "real"), ("i", "imag"))),
-                          f"wrdata {NETWORK_FILE} {' '.join(NETWORK_COLUMNS[1:])}"]
-                _first_written(lines, index)
-                lines.append("destroy all")
+                          f"alter @itt[acmag] = {1 if into == 'tt' else 0}",
+                          *run_lines(index, NETWORK_FILE, NETWORK_VECTORS)]
                 index += 1
     lines += [f"echo size_runs = {index}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -221,11 +220,8 @@ def network_deck(corner, levels, extracted, pdk_root):
 def joined_deck(corner, levels, extracted, pdk_root):
     lines = _control(deck_head(corner, extracted, pdk_root, "pad", True))
     for index, level in enumerate(levels):
-        lines += [f"* level {level:g} V", f"alter vlev dc = {level:.9e}", _ac(),
-                  "let jr = real(v(pad))", "let ji = imag(v(pad))", "let jo = mag(v(out))",
-                  f"wrdata {JOINED_FILE} jr ji jo"]
-        _first_written(lines, index)
-        lines.append("destroy all")
+        lines += [f"* level {level:g} V", f"alter vlev dc = {level:.9e}",
+                  *run_lines(index, JOINED_FILE, {"jr": "real(v(pad))", "ji": "imag(v(pad))", "jo": "mag(v(out))"})]
     lines += [f"echo size_runs = {len(levels)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -434,26 +430,14 @@ def ranking(evaluated, limits, count):
 
 # Running ngspice
 
-@dataclass(frozen=True)
-class Settings:
-    out: Path
-    extracted: Path
-    pdk_root: str
-    model: str
-    workers: int
+# The topology study's settings: the run folder, the extraction (here a folder of both cells), the kit,
+# the closed form and the workers
+Settings = T.Settings
 
 
 def run_ngspice(deck, count, data_file, columns):
     """Run one deck and read its data: (count, frequency, columns); the data file is removed once read."""
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                              env=environment)
-    except FileNotFoundError:
-        raise SizeError("missing tool: ngspice") from None
-    log = done.stdout + done.stderr
-    (deck.parent / "run.log").write_text(log)
-    T.check_log(done.returncode, log, deck, count, "size_runs", SizeError)
+    T.run_ngspice(deck, count, "size_runs", SizeError)
     try:
         data = T.read_runs(deck.parent / data_file, count, columns)
     except T.TopologyError as error:
@@ -523,11 +507,7 @@ def direct_deck(corner, levels, runs, extracted, pdk_root):
                 lines += [f"alter {element.format(copy)} = {value:.9e}"
                           for element, value in zip(PI_ELEMENTS, pi_values(pi, scale))]
             lines += [f"alter vr5 dc = {pi.r5_dc + pi.r5_lead:.9e}", f"alter vr4 dc = {pi.r4_dc + pi.r4_lead:.9e}",
-                      _ac(), "let sr = real(v(xs.pad))", "let si = imag(v(xs.pad))",
-                      "let dr = real(v(xd.pad))", "let di = imag(v(xd.pad))", "let so = mag(v(xs.out))",
-                      f"wrdata {DIRECT_FILE} sr si dr di so"]
-            _first_written(lines, index)
-            lines.append("destroy all")
+                      *run_lines(index, DIRECT_FILE, DIRECT_VECTORS)]
             index += 1
     lines += [f"echo size_runs = {index}", ".endc", ".end"]
     return "\n".join(lines) + "\n"

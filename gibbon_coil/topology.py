@@ -757,19 +757,23 @@ def write_job(job, settings, materials):
     return deck
 
 
+def run_ngspice(deck, count, marker="topology_runs", error=TopologyError):
+    """Run one written deck with one thread, keep its log beside it as run.log, and check the log."""
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                              env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except FileNotFoundError:
+        raise error("missing tool: ngspice") from None
+    log = done.stdout + done.stderr
+    (deck.parent / "run.log").write_text(log)
+    check_log(done.returncode, log, deck, count, marker, error)
+
+
 def run_deck(job, deck):
     """Run one written deck and read it: {item: Point} for a spiral deck, {item: (bw, s11)} for a joined one.
 
     The data file is removed once read; the deck and its log stay."""
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                              env=environment)
-    except FileNotFoundError:
-        raise TopologyError("missing tool: ngspice") from None
-    log = done.stdout + done.stderr
-    (deck.parent / "run.log").write_text(log)
-    check_log(done.returncode, log, deck, len(job.items))
+    run_ngspice(deck, len(job.items))
     data_path = deck.parent / DATA_FILE
     data = read_runs(data_path, len(job.items), JOINED_COLUMNS if job.joined else SPIRAL_COLUMNS)
     data_path.unlink()

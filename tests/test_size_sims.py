@@ -1,7 +1,6 @@
 """Sizing against a lumped deck."""
 
 import math
-import os
 import shutil
 from pathlib import Path
 
@@ -9,18 +8,15 @@ import pytest
 
 from gibbon_coil import size, stack, topology as T
 from test_handcalc import ngspice as run_ngspice
+from test_topology_sims import CHARACTERISE_AT, LUMPED_COLUMNS, PDK_ROOT, SPEC
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
 CELLS = ("padesd", "tgmux2")
-SPEC = ROOT / "signoff" / "coilpad.limits.toml"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-CHARACTERISE_AT = 10e6
 CORNER, LEVEL = "tt", 1.65
 # d_out 214 um, 4 turns, w 12 um, s 1.6 um
 SHAPE = (2140, 16, 12e-6, 16)
 TOLERANCE = 0.15
-LUMPED_COLUMNS = ("frequency", "vr", "vi", "vo")
 
 
 @pytest.fixture(scope="module")

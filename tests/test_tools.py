@@ -16,9 +16,9 @@ CASES = {
     "xschem": ("build/netlist/tgmux2.spice", []),
     "magic": ("build/devices/tgmux2.done", ["build/netlist/tgmux2.spice"]),
     "klayout": ("build/gds/tgmux2.gds", ["build/devices/tgmux2.done"]),
-    "ngspice": ("signoff", ["netlist", "layout"]),
-    "netgen": ("signoff", ["netlist", "layout"]),
-    "signoff": ("signoff", ["netlist", "layout"]),
+    "ngspice": ("signoff", ["netlist", "layout", "build/size/spiral.toml"]),
+    "netgen": ("signoff", ["netlist", "layout", "build/size/spiral.toml"]),
+    "signoff": ("signoff", ["netlist", "layout", "build/size/spiral.toml"]),
 }
 
 
@@ -39,9 +39,13 @@ def _bin_without(tmp_path, missing):
     return folder
 
 
-@pytest.mark.parametrize("tool", sorted(CASES))
-def test_missing_tool_stops_make_with_one_line(tmp_path, tool):
-    target, made = CASES[tool]
+# The sizing needs ngspice too, before signoff
+SIZE_CASE = ("build/size/spiral.toml", ["venv", "build/extracted/tgmux2.spice", "build/extracted/padesd.spice"])
+
+
+@pytest.mark.parametrize("tool, case", [*((tool, CASES[tool]) for tool in sorted(CASES)), ("ngspice", SIZE_CASE)])
+def test_missing_tool_stops_make_with_one_line(tmp_path, tool, case):
+    target, made = case
     work = tmp_path / "project"
     work.mkdir()
     for part in ("Makefile", "xschem", "layout", "signoff"):
