@@ -21,8 +21,9 @@ def level_text(level):
 
 
 def plotted(result):
-    """{turns: [Spiral]} of the plot: the chosen shape's turns and spacing, then the other turn counts whose
-    best screened gain among the shapes that hold is largest, each at the spacing of that best shape."""
+    """{(turns, space): [Spiral]} of the plot: the chosen shape's turns, then the other turn counts whose best
+    shape that holds has the largest worst gain. Each line takes the spacing with the most screened shapes
+    of its turns, the one nearest its best shape's where two have as many, and is ordered by Ls."""
     chosen = result.chosen
     best = {}
     for spiral, found in result.screened.items():
@@ -30,12 +31,14 @@ def plotted(result):
             if spiral.n not in best or found.gain > result.screened[best[spiral.n]].gain:
                 best[spiral.n] = spiral
     others = sorted(best.values(), key=lambda spiral: -result.screened[spiral].gain)
-    by_turns = {chosen.n: chosen.s, **{spiral.n: spiral.s for spiral in others[:PLOTTED_TURNS - 1]}}
-    found = {}
-    for turns, space in by_turns.items():
-        shapes = [spiral for spiral in result.screened if spiral.n == turns and spiral.s == space]
-        found[turns] = sorted(shapes, key=lambda spiral: result.screened[spiral].l_series)
-    return found
+    lines = {}
+    for leader in [chosen, *others[:PLOTTED_TURNS - 1]]:
+        shapes = [spiral for spiral in result.screened if spiral.n == leader.n]
+        spaces = sorted({spiral.s for spiral in shapes},
+                        key=lambda space: (-sum(spiral.s == space for spiral in shapes), abs(space - leader.s)))
+        lines[(leader.n, spaces[0])] = sorted((spiral for spiral in shapes if spiral.s == spaces[0]),
+                                               key=lambda spiral: result.screened[spiral].l_series)
+    return lines
 
 
 def write_plot(result, path):
@@ -45,10 +48,10 @@ def write_plot(result, path):
     from matplotlib import pyplot
 
     figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=(7, 6.5))
-    for turns, shapes in plotted(result).items():
+    for (turns, space), shapes in plotted(result).items():
         found = [result.screened[spiral] for spiral in shapes]
         inductance = [figures.l_series / NH for figures in found]
-        label = f"{turns:g} turns, s {shapes[0].s / UM:.1f} um"
+        label = f"{turns:g} turns, s {space / UM:.1f} um"
         upper.plot(inductance, [figures.gain for figures in found], label=label)
         lower.plot(inductance, [figures.worst_s11() for figures in found], label=label)
     chosen = result.figures
@@ -187,9 +190,9 @@ def doc_text(result, commit, plot_name):
             for corner in result.corners]), "",
         "## Gain and S11 against L", "",
         f"![worst gain and S11 against Ls + Llead]({plot_name})", "",
-        "Each line is one turn count at one spacing, from the screen: the chosen shape's, and the turn counts "
-        "whose best shape that holds every row has the largest worst gain. The dot is the chosen shape from "
-        "the direct deck. Gain rises with L and S11 worsens. The chosen shape's worst S11 over the three "
+        "Each line is one turn count at one spacing, from the screen: the chosen shape's turns, and the turn "
+        "counts whose best shape that holds every row has the largest worst gain, each at its most screened "
+        "spacing. The dot is the chosen shape from the direct deck. Gain rises with L and S11 worsens. The chosen shape's worst S11 over the three "
         f"scales is {found.worst_s11():.2f} dB, at {worst_scale(found):g} times Ls.", "",
         "## Sensitivity to the substrate", "",
         f"The pi model takes the substrate's resistivity as {stated.value:g} ohm m, a stated value within "

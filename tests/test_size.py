@@ -191,13 +191,13 @@ TINY = S.Grid(quarters=(16,), coarse_spaces=(16,), d_out_step=1, l_window=(3.97e
               fine_space=0, fine_d_out=0, short_list=1, d_out_max=214.2e-6)
 
 
-def run_case(case, out, monkeypatch, capsys):
+def run_case(case, out, monkeypatch, capsys, doc=()):
     """Run gibbon-coil size on a case's cells with the tiny grid; (exit status, spiral.toml, stdout)."""
     need_ngspice()
     monkeypatch.setenv("PDK_ROOT", PDK_ROOT)
     monkeypatch.setattr(S, "Grid", lambda: TINY)
     status = cli.main(["size", "--extracted", str(CASES / case), "--spec", str(CASES / "tt.toml"),
-                       "--out", str(out), "--workers", "2"])
+                       "--out", str(out), "--workers", "2", *doc])
     printed = capsys.readouterr()
     print(printed.out, printed.err)
     written = out / "spiral.toml"
@@ -229,9 +229,15 @@ def test_a_95_ohm_termination_keeps_s11(tmp_path, monkeypatch, capsys):
     s11 = float(next(line for line in text.splitlines() if line.startswith("s11_db")).split("=")[1])
     assert -10.3 < s11 <= -10.0
 
-    # Run again: the same cells give the same file
-    _, again, _ = run_case("r95", tmp_path / "second", monkeypatch, capsys)
+    # Run again with the document: the same cells give the same file
+    doc = tmp_path / "sizing.md"
+    _, again, _ = run_case("r95", tmp_path / "second", monkeypatch, capsys, ["--doc", str(doc), "--commit", "abc"])
     assert again == text
+    written = doc.read_text()
+    assert "from commit abc" in written
+    assert "| 214.2 | 4 | 12 | 1.6 |" in written
+    assert "![worst gain and S11 against Ls + Llead](sizing.png)" in written
+    assert (tmp_path / "sizing.png").stat().st_size > 0
 
 
 # What must stop
