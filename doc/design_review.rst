@@ -23,13 +23,21 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - high
      - Bandwidth, gain and S11 are the worst over at least five pad DC levels
        from 0 to 3.3 V with VT at the level, in the ``rf`` bench and the sizing.
-     - Not covered yet: ``plan:bench:rf``, ``plan:size``,
-       ``coilpad:spec:bandwidth_gain``.
+     - Not covered yet: ``plan:bench:rf``, ``coilpad:spec:bandwidth_gain``.
+       ``make size-doc`` on commit 17ccc0a takes every figure over the levels
+       0, 0.825, 1.65, 2.475 and 3.3 V with VT at the level, on the
+       extracted ``padesd`` and ``tgmux2``: the chosen spiral's worst
+       bandwidth falls at 1.65 V (ss_hot), its worst S11 at 0 V (ff_cold),
+       and its worst gain is 1.471x.
    * - DR2: the bandwidth gain collapses over corners
      - high
      - The sizing scores every corner with the spiral's own resistance at
        that corner and temperature, and keeps the best worst case.
-     - Not covered yet: ``plan:size``, ``coilpad:spec:bandwidth_gain``.
+     - Not covered yet: ``coilpad:spec:bandwidth_gain``. ``make size-doc``
+       on commit 17ccc0a scores each shape at the nine corners with its own
+       resistance there: the chosen spiral's Rs runs from 4.11 ohm
+       (ff_cold) to 10.72 ohm (ss_hot), and its worst gain is 1.471x at
+       ss_hot.
    * - DR3: the plan's met5 sheet resistance range was wrong
      - medium
      - The stack constants take met5's sheet resistance, its temperature
@@ -50,23 +58,33 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - The sizing reads only the extractions of ``padesd`` and ``tgmux2``,
        snaps to a grid, and ``[[rebuilt]]`` holds ``design/spiral.toml``
        equal to its output.
-     - Not covered yet: ``plan:size``. The extraction of ``tgmux2`` is built
-       by ``make extract``.
+     - ``.ci/run`` in a clean clone of commit 8a76c43: ``make extract`` and
+       ``make size`` wrote ``build/size/spiral.toml`` from the extractions
+       just made, and signoff's ``rebuilt`` check held it equal to the
+       committed ``design/spiral.toml``. ``tests/test_size.py`` runs the
+       sizing twice on the same stand-in cells and gets the same file.
    * - DR5: the S11 budget left out the load behind the spiral and the termination's switch
      - high
      - S11 is held with the whole pad admittance. RT returns through MT to the
        port VT, so both carry signal current only, and MT is a transmission
        gate.
-     - Not covered yet: ``plan:topology:padesd``, ``coilpad:spec:s11``. MT
-       is built as a transmission gate in ``padesd`` (commit 70d58a4), and
-       RT returns through it to the port VT.
+     - Not covered yet: ``coilpad:spec:s11``. MT is built as a transmission
+       gate in ``padesd`` (commit 70d58a4), and RT returns through it to the
+       port VT. The sizing holds S11 with the whole extracted pad and mux:
+       ``make size-doc`` on commit 17ccc0a gives -10.68 dB at ff_cold, 0 V,
+       deselected, and -10.13 dB at 1.1 times Ls.
    * - DR6: a turn-count fault could pass LVS's bend allowance
      - high
      - The spiral's instance never carries ``b``. Two planted faults (one
        turn more, one less) and a geometry test that a quarter turn moves
        ``l`` by more than 2%.
      - Not covered yet: ``plan:fault:spiral_turn_more``,
-       ``plan:fault:spiral_turn_less``.
+       ``plan:fault:spiral_turn_less``. The sizing emits only shapes where a
+       quarter turn more or less moves ``l`` by more than 2 %:
+       ``tests/test_size.py``, run with pytest on commit 17ccc0a, refuses
+       d_out 206.2 um at 5.5 turns (1.9984 %) and keeps 206.3 um
+       (2.0003 %), and ``make size-doc`` on that commit refuses 2973 shapes
+       of its grid.
    * - DR7: a halved diode width in the schematic escapes every gate
      - medium
      - Two planted faults: the layout patch, caught by LVS, and the schematic
@@ -117,7 +135,10 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - low
      - The budget is 1.5x the worst bandwidth, a plan budget and not a limit,
        and the sizing reports it.
-     - Not covered yet: ``plan:size``.
+     - ``make size-doc`` on commit 17ccc0a: the chosen spiral resonates at
+       7.71 GHz (ss_hot), 3.51 times its worst bandwidth.
+       ``tests/test_size.py`` refuses a shape at 1.49 times and keeps one
+       at 1.51 times.
    * - DR12: the grounded-gate clamp never conducts in the kit's models (second review, case 1)
      - high
      - An RC-triggered clamp of about 1 us drives the wide nfet through one
@@ -159,7 +180,15 @@ every row that is not covered yet to a row of ``signoff/pending``.
        ranks by worst gain and breaks ties by area. A test ranks two shapes
        of equal L in both orders. The topology study already scores each
        shape with its own resistance at each corner.
-     - Not covered yet: ``plan:size``.
+     - ``tests/test_size.py``, run with pytest on commit 17ccc0a: two shapes of
+       3.98 nH at 6.24 ohm and 12.16 ohm rank the first ahead in both
+       orders. ``make size-doc`` on commit 17ccc0a screens 4686 shapes, each
+       with its own pi model and resistance at each corner, and runs the
+       best two in ngspice with the spiral in the deck (the two part by at
+       most 0.133 % in bandwidth). ``tests/test_size_sims.py`` on the same
+       commit holds one shape at tt, 1.65 V against a lumped deck of the
+       characterised cells: 3.582 against 3.535 GHz, -21.91 against
+       -21.82 dB.
    * - DR16: the RC-triggered clamp conducts during a fast power-up
      - medium
      - A ``powerup`` bench ramps VDD and prints the clamp's peak current and
@@ -174,7 +203,10 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - medium
      - The sizing writes the best candidate by a stated rule, marks the unmet
        rows and exits zero. Tests at 97 ohm and 95 ohm.
-     - Not covered yet: ``plan:size``.
+     - ``tests/test_size.py``, run with pytest on commit 17ccc0a, with stand-in
+       cells whose termination stays at 97 ohm or 95 ohm with frequency: at
+       97 ohm the sizing writes its best shape with S11 -9.87 dB, marks s11
+       unmet and exits 0; at 95 ohm it keeps S11 at -10.12 dB.
    * - DR18: the ``rf`` bench's gain was a different figure from the row
      - medium
      - One formula for the bench and the sizing: per corner, the lowest
@@ -213,7 +245,10 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - high
      - Every resistor in the topology study and the sizing carries its
        corner's sheet resistance and temperature coefficient.
-     - Not covered yet: ``plan:size``. In the topology study (commit 4e94ffa)
+     - ``make size-doc`` on commit 17ccc0a: the sizing takes RT and MT from
+       the extracted ``padesd`` with the kit's corner models, and the pad's
+       resistance at 1 MHz runs from 29.0 ohm (ff_cold) to 57.4 ohm
+       (ss_hot). In the topology study (commit 4e94ffa)
        RT and RTO take the kit's spread of poly, n-diffusion or p-diffusion
        (0.825 to 1.264 for poly), and ``tests/test_stack.py``, run with pytest
        on commit 6e5db76, holds those factors to ngspice's own kit resistors
@@ -231,8 +266,9 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - S11 is the worst over both mux states in the ``rf`` bench, the
        topology study and the sizing. A case at 35 ohm and 6 nH, deselected,
        is kept as a test.
-     - Not covered yet: ``plan:bench:rf``, ``plan:size``. The topology study
-       takes both states, and ``tests/test_topology_sims.py``, run with pytest
+     - Not covered yet: ``plan:bench:rf``. The sizing takes both states
+       (``make size-doc`` on commit 17ccc0a: the worst S11 is deselected). The
+       topology study takes both states, and ``tests/test_topology_sims.py``, run with pytest
        on commit 6e5db76, keeps the case at ff_cold, 0 V, 35 ohm and 6 nH:
        deselected -11.86 dB against selected -16.20 dB.
    * - DR25: the S11 budget still described the series placement
@@ -250,8 +286,10 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - medium
      - The topology study fixes the spiral's width and RT together. The
        sizing varies only the turns, spacing and outer diameter.
-     - Not covered yet: ``plan:size``. The topology study (commit 4e94ffa)
-       fixes w 12 um and RT 25 ohm.
+     - ``make size-doc`` on commit 17ccc0a: at the topology study's w 12 um and
+       RT 25 ohm (commit 4e94ffa), the sizing varies the turns, spacing and
+       outer diameter, and reports the pad's resistance at 1 MHz at each
+       corner (``doc/sizing.md``).
    * - DR27: with the termination off the spiral buys nothing, and the plan did not say so
      - low
      - The datasheet gives the high-impedance bandwidth with and without the
@@ -287,14 +325,19 @@ every row that is not covered yet to a row of ``signoff/pending``.
        leads' own sum and their mutual with each bar taken pair by pair.
        ngspice on the written subcircuit gives 5.0007 nH at 10 MHz against
        Ls + Llead of 5.0031 nH for the default spiral, and 5.3026 nH against
-       5.3065 nH with a negative Llead (d_out 160 um, 5.5 turns). The sizing,
-       the ``rf`` bench and the top's layout that use the leads are
-       ``plan:size``, ``plan:bench:rf`` and ``plan:cell:coilpad``.
+       5.3065 nH with a negative Llead (d_out 160 um, 5.5 turns). The sizing
+       carries Llead in every shape (0.401 nH on the chosen one, ``make
+       size-doc`` on commit 17ccc0a); the ``rf`` bench and the top's layout
+       that use the leads are ``plan:bench:rf`` and ``plan:cell:coilpad``.
    * - DR30: the Ls margin fails on the spiral that the ranking picks
      - high
      - A candidate is feasible only if the rows hold at 0.9, 1.0 and 1.1
        times its Ls with the leads, in the sizing and in the topology study.
-     - Not covered yet: ``plan:size:l_tolerance``. The topology study on
+     - ``make size-doc`` on commit 17ccc0a: the chosen spiral holds in the
+       direct decks at 0.9, 1.0 and 1.1 times Ls + Llead, with gains of
+       1.377x, 1.471x and 1.552x and S11 of -11.22, -10.68 and -10.13 dB.
+       ``tests/test_size.py`` refuses a shape whose S11 at 1.1 times is
+       -9.99 dB. The topology study on
        commit 4e94ffa goes down its ranking until a candidate holds at all
        three scales: its three leaders fail S11 at 1.1 times Ls, and the kept
        one holds at 1.358x, 1.449x and 1.531x.
@@ -307,8 +350,8 @@ every row that is not covered yet to a row of ``signoff/pending``.
        w 6 um, d_out 200 um, 6.75 turns, MC is kept at s 9 um (-2.91 %) and
        9.85 um (-4.91 %) and refused at s 9.9 um (-5.05 %) and 10 um
        (-5.34 %). Above the sum, J at w 6 um, s 1.6 um, 5 turns is kept at
-       d_out 161 um (+4.99 %) and refused at 160 um (+5.00 %). The count in
-       the sizing is ``plan:size``.
+       d_out 161 um (+4.99 %) and refused at 160 um (+5.00 %). ``make
+       size-doc`` on commit 17ccc0a drops and counts 80 shapes for the sum.
    * - DR32: the closed form was chosen by the fitted factors' left-out error
      - low
      - The study chooses the closed form by its worst deviation from the
