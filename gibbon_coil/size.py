@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gibbon_coil import geometry, pimodel, stack
+from gibbon_coil import geometry, models, pimodel, stack
 from gibbon_coil import topology as T
 
 UM, NH = T.UM, T.NH
@@ -60,7 +60,8 @@ def _tenths(value):
 
 @dataclass(frozen=True)
 class Grid:
-    """What the sizing runs; every length in tenths of a micrometre."""
+    """What the sizing runs: the spacings and the steps of d_out in tenths of a micrometre, the width and
+    d_out's bound in metres, the window on Ls + Llead in henries."""
 
     width: float = WIDTH
     quarters: tuple = tuple(QUARTERS)
@@ -87,7 +88,6 @@ class Count:
     """How many shapes each step of the pruning met."""
 
     on_grid: int = 0
-    in_window: int = 0
     dropped: int = 0  # Ls more than 5 % from the Greenhouse sum, or leads that cannot be drawn
     turns: int = 0  # a quarter turn moves the centre line by TURN_MARGIN or less
     screened: int = 0
@@ -99,8 +99,6 @@ def coarse_shapes(grid, model, count):
 
     Llead is known only once the pi model is built, so the window on Ls + Llead is applied there.
     """
-    from gibbon_coil import models
-
     low, high = grid.l_window
     found = []
     for quarters in grid.quarters:
@@ -585,7 +583,6 @@ def screen_all(shapes, shared, workers, count, evaluated):
             elif found == "turns":
                 count.turns += 1
             elif found != "outside":
-                count.in_window += 1
                 evaluated[spiral] = found
     count.screened = len(evaluated)
 
