@@ -228,24 +228,37 @@ def figures_iso(folder):
     return [("iso_db", decibel), ("iso_level_v", level), ("iso_input", which)]
 
 
+def run_folder(given):
+    """The run folder: `given`, else signoff's $SIGNOFF_DIR; MeasureError where there is none."""
+    folder = given or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
+    if not os.path.isdir(folder):
+        raise MeasureError(f"{folder}: not a folder")
+    return folder
+
+
+def print_figures(figures):
+    """Print each figure as `name = value`.
+
+    repr gives the shortest text that reads back as the same float: no rounding hides a limit.
+    """
+    for name, value in figures:
+        print(f"{name} = {value!r}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gibbon_coil.measure", description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=("ron", "iso", "leak"))
     parser.add_argument("--dir", help="the run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    folder = args.dir or os.environ.get("SIGNOFF_DIR")
     try:
-        if not folder:
-            raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
-        if not os.path.isdir(folder):
-            raise MeasureError(f"{folder}: not a folder")
+        folder = run_folder(args.dir)
         figures = {"ron": figures_ron, "iso": figures_iso, "leak": figures_leak}[args.bench](folder)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1
-    # repr gives the shortest text that reads back as the same float: no rounding hides a limit.
-    for name, value in figures:
-        print(f"{name} = {value!r}")
+    print_figures(figures)
     return 0
 
 

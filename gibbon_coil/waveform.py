@@ -9,7 +9,7 @@ import re
 import sys
 
 from gibbon_coil.measure import MeasureError as WaveformError
-from gibbon_coil.measure import fail, read_lines
+from gibbon_coil.measure import fail, print_figures, read_lines, run_folder
 
 CLAMP = "sky130_fd_pr__nfet_g5v0d10v5"
 UP_DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
@@ -145,19 +145,12 @@ def post_main(name, figures, argv=None):
     parser.add_argument("--dir", help="the run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--netlist", help="the cells of the run (default: $SIGNOFF_NETLIST, else cells.spice in the run folder)")
     args = parser.parse_args(argv)
-    folder = args.dir or os.environ.get("SIGNOFF_DIR")
     try:
-        if not folder:
-            raise WaveformError("no run folder: give --dir or set SIGNOFF_DIR")
-        if not os.path.isdir(folder):
-            raise WaveformError(f"{folder}: not a folder")
+        folder = run_folder(args.dir)
         netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST") or os.path.join(folder, "cells.spice")
         values = figures(folder, netlist)
     except WaveformError as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
-
-    # Print each figure in full: repr reads back as the same float, so no rounding hides a limit
-    for figure, value in values:
-        print(f"{figure} = {value!r}")
+    print_figures(values)
     return 0

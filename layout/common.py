@@ -16,13 +16,18 @@ TAP = (65, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 HVI = (75, 20)
+POLY = (66, 20)
+POLY_RES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
 MET1 = (68, 20)
 VIA1 = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
 BOUNDARY = (235, 4)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 
 # Rules used for the drawn wiring (nm), from the sky130 rule tables.
 V1_CUT, V1_SPACE, V1_ENC = 150, 170, 85      # via.1a, via.2, via.5a

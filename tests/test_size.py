@@ -304,3 +304,22 @@ def test_a_sound_run_of_the_fake_reads(tmp_path, monkeypatch):
 def test_a_log_that_does_not_end_its_runs_stops(text, message):
     with pytest.raises(S.SizeError, match=message):
         T.check_log(0, text, "deck.sp", 3, "size_runs", S.SizeError)
+
+
+# The screen against the direct decks
+
+@pytest.mark.parametrize("direct_rows, parts", [
+    (rows(bw=2e9 * 1.0099), False), (rows(bw=2e9 * 1.0101), True), (rows(bw=2e9 * 0.9899), True),
+    (rows(gain=1.5099), False), (rows(gain=1.5101), True), (rows(gain=1.4899), True),
+    (rows(s11=-12.099), False), (rows(s11=-12.101), True), (rows(s11=-11.899), True),
+])
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_screen_and_the_decks_must_agree(direct_rows, parts, order):
+    shape_a, shape_b = spiral(200), spiral(210)
+    screened = {shape_a: figures(), shape_b: figures()}
+    direct = both_orders((shape_a, figures()), (shape_b, figures(scaled={1.1: direct_rows})))[order]
+    if parts:
+        with pytest.raises(S.SizeError, match="the screen and the decks part on"):
+            S.compare(screened, direct)
+    else:
+        assert max(S.compare(screened, direct).values()) < 0.1

@@ -9,14 +9,7 @@ import klayout.db as db
 
 # Take the GDS reader of the layout scripts, one folder up
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from common import LayoutError, read_gds, read_list
-
-# sky130 GDS layers (layer, datatype)
-DIFF = (65, 20)
-TAP = (65, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NWELL = (64, 20)
+from common import DIFF, NSDM, NWELL, PSDM, TAP, LayoutError, read_gds, read_list
 
 TAP_TYPES = ("p+", "n+")
 

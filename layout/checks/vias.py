@@ -9,19 +9,11 @@ import klayout.db as db
 
 # Take the GDS reader of the layout scripts, one folder up
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from common import LayoutError, read_gds, read_list
+from common import (DIFF, LABEL, LI, LICON, MCON, MET1, MET2, MET3, POLY, POLY_RES, TAP, VIA1, VIA2,
+                    LayoutError, read_gds, read_list)
 
-# sky130 GDS layers (layer, datatype)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-POLY_RES = (66, 13)
-LI = (67, 20)
-MET1 = (68, 20)
-MET2 = (69, 20)
-MET3 = (70, 20)
-CUTS = {"licon": (66, 44), "mcon": (67, 44), "via1": (68, 44), "via2": (69, 44)}
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+CUTS = {"licon": LICON, "mcon": MCON, "via1": VIA1, "via2": VIA2}
+LABELS = {"li": LABEL[LI], "met1": LABEL[MET1], "met2": LABEL[MET2], "met3": LABEL[MET3]}
 
 # Layers that sit over a device's diffusion; the others leave it on bands
 OVER_DIFFUSION = ("licon", "mcon", "via1")
