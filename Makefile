@@ -9,7 +9,9 @@ XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 VENV       := .venv
 CELLS      := tgmux2 padesd
-BENCHES    := ron iso leak pad hbm powerup
+# Cells drawn as schematics only, so far
+SCHEMATICS := gatepump
+BENCHES    := ron iso leak pad hbm powerup pump
 export PDK_ROOT PDK
 
 # The commit that a signoff run judges, kept beside its run folder (signoff empties that folder),
@@ -36,7 +38,7 @@ need = @command -v $(1) >/dev/null 2>&1 || { echo "missing tool: $(1) (needed by
 all: layout
 
 # xschem wants a .xschem folder in HOME; CI's HOME may be empty.
-netlist: $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.spice)
+netlist: $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.spice)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	$(call need,xschem)
@@ -45,7 +47,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  -o $(CURDIR)/build/netlist -N $*.spice $*.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@" >&2; rm -f $@; exit 1; }
 
-build/benches/%.spice: xschem/%.sch $(CELLS:%=xschem/%.sym)
+build/benches/%.spice: xschem/%.sch $(CELLS:%=xschem/%.sym) $(SCHEMATICS:%=xschem/%.sym)
 	$(call need,xschem)
 	@mkdir -p build/benches "$${HOME:-/tmp}/.xschem"
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \

@@ -365,3 +365,61 @@ every row that is not covered yet to a row of ``signoff/pending``.
        near-full shapes at s of 8 um and more, each a listed miss of the
        tests. ``gibbon-coil pi --model J`` at d_out 190 um, 7.25 turns,
        w 4 um, s 10 um stops with J's 3.3523 nH and the sum's 4.7285 nH.
+   * - DR33: a guarded T-switch at equal Ron carries four times the switch capacitance
+     - high
+     - No T-switch and no follower: each switch that faces PAD keeps its size
+       and is driven beyond the rails when off, from the rails of the cell
+       ``gatepump`` (VNEG for the nfets' gates, VPOS for the pfets').
+     - Not covered yet: ``plan:tgmux2:pad_leakage``, ``plan:padesd:switch_leakage``,
+       ``coilpad:spec:pad_leakage``. ``gatepump`` makes the two rails
+       (the ``pump`` bench); the switches move onto them with the level shifters of the
+       overdriven ``tgmux2`` and ``padesd``.
+   * - DR34: a follower whose output capacitor sets its dominant pole cannot hold millivolts at the rails
+     - high
+     - As DR33: the project builds no follower.
+     - Not covered yet: ``coilpad:spec:pad_leakage``, which the overdriven
+       switches are to meet.
+   * - DR35: the leakage budget left out one mux state and the extraction's excess
+     - medium
+     - The budget counts five channel units off in either mux state and the
+       extraction's 1.7 times, and the leak bench runs every state of the
+       row at every 125 C corner.
+     - Not covered yet: ``coilpad:spec:pad_leakage``, ``plan:padesd:switch_leakage``.
+   * - DR36: the flow never laid out the new cell, and the sizing left its nets undriven
+     - low
+     - ``make netlist`` and the sign-off configuration list ``gatepump``
+       (``SCHEMATICS`` in the Makefile, a ``[[cell]]`` with no layout yet);
+       ``make layout`` and ``make extract`` take it with its layout, and the
+       benches that load the switches hold VNEG and VPOS when the switches
+       gain those ports.
+     - Not covered yet: ``plan:cell:gatepump``.
+   * - DR37: clamped rails break their own span at the cold corners
+     - high
+     - Each rail is regulated to a ratio of kit resistors to VDD (VNEG to
+       -VDD/5, VPOS to 6 VDD/5), and the project's rows bound each rail on
+       both sides beside the span.
+     - Not covered yet: ``coilpad:spec:vneg_max``, ``coilpad:spec:pump_stress``: the ``pump`` bench judges the rows on the schematic until ``plan:cell:gatepump`` lands.
+   * - DR38: the pad's pfets are on until the pump has charged VPOS, and their oxide takes the zap when the chip is unpowered
+     - medium
+     - A switch from each supply holds VPOS at VDD and VNEG at VSS until the
+       power-on delay releases the pumps; VPOS's capacitors return to VDD,
+       so it follows VDD while the supply rises.
+     - Not covered yet: ``coilpad:spec:vneg_max``, ``coilpad:spec:pump_stress``: the ``pump`` bench judges the rows on the schematic until ``plan:cell:gatepump`` lands.
+   * - DR39: the pump's own nodes run outside VNEG to VPOS
+     - medium
+     - Each flying plate moves only while a switch holds the flying node at a
+       rail, or floats it toward the inside of the rails; every device whose
+       node goes beyond a supply sits in the well of that rail; the pump
+       bench judges every device's oxide and junctions (row ``pump_stress``).
+     - Not covered yet: ``coilpad:spec:vneg_max``, ``coilpad:spec:pump_stress``: the ``pump`` bench judges the rows on the schematic until ``plan:cell:gatepump`` lands.
+   * - DR40: a ring oscillator's transients do not fit the CI budget as planned
+     - medium
+     - The clock runs at 5 MHz or less at the fastest corner, the pump bench
+       settles within about 200 clock periods, and each transient's run time
+       is measured and stated.
+     - Not covered yet: ``coilpad:spec:vneg_max``, ``coilpad:spec:pump_stress``: the ``pump`` bench judges the rows on the schematic until ``plan:cell:gatepump`` lands.
+   * - DR41: the leakage transient could not see the pfet half
+     - low
+     - The transient runs at sf and fs 125 C and compares the switches'
+       share, the pad current less the diodes', with the leak bench's.
+     - Not covered yet: ``plan:bench:leak_transient``.

@@ -10,20 +10,28 @@ import sys
 from gibbon_coil.measure import read_lines
 from gibbon_coil.waveform import WaveformError, post_main, read_raw, subcircuit_cards
 
-# The deck's cell, its instance, its raw file and the two time stamps around its run.
+# The deck's cell, its instance, its raw file and the two files it touches around its transient.
 CELL = "gatepump"
 INSTANCE = "x1"
 RAW_FILE = "pump.raw"
 START_FILE, END_FILE = "pump_start.txt", "pump_end.txt"
 
-# The deck's vectors: the rails, the event's control and the supply source's current.
+# The deck's vectors: the rails, the event's control, the supply source's current and the pump's clock.
 TIME, VNEG, VPOS, EVENT, SUPPLY = "time", "v(vneg)", "v(vpos)", "v(ev)", "i(vsup)"
+CLOCK = "v(x1.ck)"
 EVENT_LEVEL = 0.5
+# The figures before the event stop this long before it: the charge reaches the rails as the
+# control crosses its level.
+GUARD_S = 10e-9
+# ngspice's first point of a transient from initial conditions lies a few tens of ps after 0.
+START_TOL_S = 1e-9
 
 # The ripple window: this long just before the event; the settled window starts with it.
 WINDOW_S = 10e-6
 # A rail is settled while it lies within this of its mean over the ripple window.
 BAND_V = 0.010
+# After the event, a rail must stay in its band this long before the run ends.
+HOLD_S = 5e-6
 
 KIT = "sky130_fd_pr__"
 NFET, PFET = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
@@ -117,8 +125,8 @@ def check_time(where, vectors):
     times = vectors[TIME]
     if len(times) < 2:
         raise WaveformError(f"{where}: {len(times)} time point, not a transient")
-    if times[0] != 0.0:
-        raise WaveformError(f"{where}: the transient starts at {times[0]!r} s, not 0")
+    if not 0.0 <= times[0] <= START_TOL_S:
+        raise WaveformError(f"{where}: the transient starts at {times[0]!r} s, not at 0")
     for before, after in zip(times, times[1:]):
         if after <= before:
             raise WaveformError(f"{where}: time not rising: {after!r} s after {before!r} s")
@@ -177,16 +185,17 @@ def ripple_window(vectors, where):
     """(times, event time, ripple window's start): the event must leave a whole window before it."""
     times = check_time(where, vectors)
     event = event_time(times, vectors[EVENT], where)
-    if event < WINDOW_S:
+    if event < WINDOW_S + GUARD_S:
         raise WaveformError(f"{where}: the event at {event * 1e6:.6g} us comes before the ripple window's "
                             f"{WINDOW_S * 1e6:g} us")
-    return times, event, event - WINDOW_S
+    return times, event, event - GUARD_S - WINDOW_S
 
 
 def level_figures(times, vneg, vpos, start, event):
     """[(name, value)] of the rails' levels over the run and the settled window, and their ripple."""
     neg_settled, pos_settled = window(times, vneg, start, times[-1])[1], window(times, vpos, start, times[-1])[1]
-    neg_ripple, pos_ripple = window(times, vneg, start, event)[1], window(times, vpos, start, event)[1]
+    quiet = start + WINDOW_S
+    neg_ripple, pos_ripple = window(times, vneg, start, quiet)[1], window(times, vpos, start, quiet)[1]
     return [("vneg", max(neg_settled)), ("vneg_low", min(vneg)), ("vpos", min(pos_settled)),
             ("vpos_high", max(vpos)), ("rail_span", max(vpos) - min(vneg)),
             ("rail_ripple", max(max(neg_ripple) - min(neg_ripple), max(pos_ripple) - min(pos_ripple)) * 1e3)]
@@ -198,12 +207,13 @@ def settling_figures(times, vneg, vpos, start, event, where):
     Each rail's band is BAND_V either side of its mean over the ripple window.
     """
     rails, end = {"vneg": vneg, "vpos": vpos}, times[-1]
-    means = {rail: mean(*window(times, values, start, event)) for rail, values in rails.items()}
+    quiet = start + WINDOW_S
+    means = {rail: mean(*window(times, values, start, quiet)) for rail, values in rails.items()}
 
     # Start-up: the last time before the event at which either rail lies outside its band
     settled = {}
     for rail, values in rails.items():
-        back = back_in_band(*window(times, values, 0.0, event), means[rail] - BAND_V, means[rail] + BAND_V)
+        back = back_in_band(*window(times, values, 0.0, quiet), means[rail] - BAND_V, means[rail] + BAND_V)
         if back is not None:
             settled[rail] = back
     if not settled:
@@ -220,10 +230,10 @@ def settling_figures(times, vneg, vpos, start, event, where):
     for rail, values in rails.items():
         back = back_in_band(*window(times, values, event, end), means[rail] - BAND_V, means[rail] + BAND_V)
         back = event if back is None else back
-        if end - back < WINDOW_S:
+        if end - back < HOLD_S:
             raise WaveformError(f"{where}: {rail} did not recover: back within {BAND_V * 1e3:g} mV of its mean "
                                 f"at {back * 1e6:.6g} us, {(end - back) * 1e6:.6g} us before the run's end "
-                                f"(at least {WINDOW_S * 1e6:g} us)")
+                                f"(at least {HOLD_S * 1e6:g} us)")
         recovery[rail] = back - event
     neg_after, pos_after = window(times, vneg, event, end)[1], window(times, vpos, event, end)[1]
     return [("startup_us", startup * 1e6),
@@ -232,27 +242,33 @@ def settling_figures(times, vneg, vpos, start, event, where):
             ("vneg_recovery_us", recovery["vneg"] * 1e6), ("vpos_recovery_us", recovery["vpos"] * 1e6)]
 
 
-def read_stamp(path):
-    """The one number of a time stamp file, seconds since the epoch."""
-    fields = " ".join(read_lines(path)).split()
-    if len(fields) != 1:
-        raise WaveformError(f"{path}: {len(fields)} fields, expected one time stamp")
+def stamp(path):
+    """The modification time of a file that the deck touches, in ns since the epoch."""
     try:
-        value = float(fields[0])
-    except ValueError:
-        raise WaveformError(f"{path}: not a number: {fields[0]!r}") from None
-    if not math.isfinite(value):
-        raise WaveformError(f"{path}: not finite: {fields[0]!r}")
-    return value
+        return os.stat(path).st_mtime_ns
+    except FileNotFoundError:
+        raise WaveformError(f"{path}: missing file: the deck touches it around its transient") from None
 
 
 def run_time(folder):
-    """The simulation's run time in s, from the deck's stamps before and after it."""
-    start, end = (read_stamp(os.path.join(folder, name)) for name in (START_FILE, END_FILE))
+    """The simulation's run time in s, between the deck's stamps before and after its transient."""
+    start, end = (stamp(os.path.join(folder, name)) for name in (START_FILE, END_FILE))
     if end <= start:
-        raise WaveformError(f"{os.path.join(folder, END_FILE)}: the run ends at {end!r} s, "
-                            f"not after its start at {start!r} s")
-    return end - start
+        raise WaveformError(f"{os.path.join(folder, END_FILE)}: touched {(start - end) / 1e9:g} s before the "
+                            f"start, not after the start")
+    return (end - start) / 1e9
+
+
+def clock_mhz(times, clock, start, end, where):
+    """The clock's frequency in MHz from its rising crossings of half its swing between start and end."""
+    low, high = min(clock), max(clock)
+    middle = (low + high) / 2
+    rises = [times[k] for k in range(1, len(times))
+             if start <= times[k] <= end and clock[k - 1] < middle <= clock[k]]
+    if len(rises) < 3:
+        raise WaveformError(f"{where}: {len(rises)} rising edges of {CLOCK} in the ripple window: "
+                            f"no clock to measure")
+    return (len(rises) - 1) / (rises[-1] - rises[0]) / 1e6
 
 
 def figures(folder, netlist):
@@ -266,12 +282,15 @@ def figures(folder, netlist):
     times, event, start = ripple_window(vectors, raw)
     vneg, vpos = vectors[VNEG], vectors[VPOS]
     oxide, forward = stress(vectors, devices, raw)
-    supply = -mean(*window(times, vectors[SUPPLY], start, event))
+    supply = -mean(*window(times, vectors[SUPPLY], start, start + WINDOW_S))
+    if CLOCK not in vectors:
+        raise WaveformError(f"{raw}: no vector {CLOCK}")
+    clock = clock_mhz(times, vectors[CLOCK], start, start + WINDOW_S, raw)
     return (level_figures(times, vneg, vpos, start, event)
             + [("pump_oxide", oxide), ("pump_forward", forward),
                ("pump_stress", max(oxide / OXIDE_LIMIT_V, forward / FORWARD_LIMIT_V))]
             + settling_figures(times, vneg, vpos, start, event, raw)
-            + [("supply_ua", supply * 1e6), ("pump_run_s", run_time(folder))])
+            + [("clock_mhz", clock), ("supply_ua", supply * 1e6), ("pump_run_s", run_time(folder))])
 
 
 def main(argv=None):

@@ -1,5 +1,6 @@
 """Pump bench post script."""
 
+import os
 import struct
 import subprocess
 import sys
@@ -16,6 +17,8 @@ ROOT = Path(__file__).resolve().parents[1]
 STEP_S = 50e-9
 TIMES = [k * STEP_S for k in range(1201)]
 RISE_K, PERIOD_K, EVENT_K = 40, 20, 600
+# The pump's clock: a square wave of 10 points, 2 MHz
+CLOCK_K = 10
 
 # The rows' limits, as the project's rows judge the figures: (bound, limit).
 ROWS = {"vneg": ("max", -0.4), "vneg_low": ("min", -0.9), "vpos": ("min", 3.7), "vpos_high": ("max", 4.2),
@@ -34,7 +37,7 @@ EXPECTED = {"vneg": -0.61, "vneg_low": -0.70, "vpos": 3.92, "vpos_high": 4.02, "
             "rail_ripple": 0.4, "pump_oxide": 3.3, "pump_forward": 0.1, "pump_stress": 0.66,
             "startup_us": 2 + 2 * 5 / 6, "vneg_dip_mv": 50.0, "vpos_dip_mv": 40.0,
             "vneg_recovery_us": 0.05 + 5 * (1 - 0.01 / 0.05), "vpos_recovery_us": 0.05 + 5 * (1 - 0.01 / 0.04),
-            "supply_ua": 10.0, "pump_run_s": 12.5}
+            "clock_mhz": 2.0, "supply_ua": 10.0, "pump_run_s": 12.5}
 
 NFET_CARD = "XMN pg ng VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' m=1"
 PFET_CARD = ("XMP pg pgate VPOS nwell sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1\n"
@@ -84,17 +87,27 @@ def vectors(**changes):
             "v(vneg)": vneg, "v(vpos)": vpos,
             "v(ev)": [0.0 if event is None or k < event else 0.5 if k == event else 1.0 for k in range(len(TIMES))],
             "i(vsup)": [-1e-3 if k < 2 * RISE_K else -10e-6 for k in range(len(TIMES))],
+            "v(x1.ck)": [3.3 if k % CLOCK_K < CLOCK_K // 2 else 0.0 for k in range(len(TIMES))],
             "v(x1.pg)": [0.0] * len(TIMES), "v(x1.ng)": [v + r["ox_n"] for v in vneg],
             "v(x1.pgate)": [v - r["ox_p"] for v in vpos], "v(x1.nwell)": [v - r["fwd"] for v in vpos]}
 
 
 def run_folder(folder, cards=(NFET_CARD, PFET_CARD, CAP_CARD), **changes):
-    """A run folder as the deck leaves it: the raw file, the two time stamps and the cells."""
+    """A run folder as the deck leaves it: the raw file, the two files it touches and the cells."""
     write_raw(folder / "pump.raw", vectors(**changes))
-    (folder / "pump_start.txt").write_text("1767225600.250000000\n")
-    (folder / "pump_end.txt").write_text("1767225612.750000000\n")
+    touch(folder / "pump_start.txt", START_NS)
+    touch(folder / "pump_end.txt", START_NS + 12_500_000_000)
     (folder / "cells.spice").write_text(netlist(*cards))
     return folder
+
+
+# The deck touches a file before its transient and one after it; the run took 12.5 s.
+START_NS = 1_767_225_600_250_000_000
+
+
+def touch(path, ns):
+    path.write_text("")
+    os.utime(path, ns=(ns, ns))
 
 
 def run_post(folder):
@@ -223,6 +236,9 @@ REFUSED = [
     ("garbled_header", lambda f: garble_header(f / "pump.raw"), "garbled variable line"),
     ("node_without_vector", lambda f: without(f / "pump.raw", "v(x1.nwell)"), "device xmp: no vector v(x1.nwell)"),
     ("rail_without_vector", lambda f: without(f / "pump.raw", "v(vpos)"), "no vector v(vpos)"),
+    ("clock_without_vector", lambda f: without(f / "pump.raw", "v(x1.ck)"), "no vector v(x1.ck)"),
+    ("clock_stopped", lambda f: write_raw(f / "pump.raw", {**vectors(), "v(x1.ck)": [0.0] * len(TIMES)}),
+     "no clock to measure"),
     ("no_subcircuit", lambda f: cells(f, NFET_CARD, cell="padesd"), "no subcircuit gatepump"),
     ("no_mosfet", lambda f: cells(f, CAP_CARD), "no MOSFET in subcircuit gatepump"),
     ("not_a_kit_device", lambda f: cells(f, NFET_CARD, "Xinv ng pg VSS VSS VPOS VPOS sky130_fd_sc_hd__inv_1"),
@@ -233,14 +249,13 @@ REFUSED = [
     ("event_too_early", lambda f: write_raw(f / "pump.raw", vectors(event=100)), "comes before the ripple window"),
     ("not_settled", lambda f: write_raw(f / "pump.raw", vectors(pos_spike={440: -0.05})),
      "the rails did not settle: vpos lies outside 10 mV of its mean until 22.0"),
-    ("back_too_late", lambda f: write_raw(f / "pump.raw", vectors(tail=30e-6)), "vneg did not recover"),
+    ("back_too_late", lambda f: write_raw(f / "pump.raw", vectors(tail=33e-6)), "vneg did not recover"),
     ("still_out_at_the_end", lambda f: write_raw(f / "pump.raw", vectors(tail=100e-6)), "did not recover"),
     ("time_not_rising", lambda f: write_raw(f / "pump.raw", {**vectors(), "time": TIMES[:5] + TIMES[4:-1]}),
      "time not rising"),
     ("missing_start", lambda f: (f / "pump_start.txt").unlink(), "pump_start.txt: missing file"),
-    ("garbled_end", lambda f: (f / "pump_end.txt").write_text("Thu 1 Jan 00:00:12\n"), "pump_end.txt: 4 fields"),
-    ("end_not_a_number", lambda f: (f / "pump_end.txt").write_text("12:00:01\n"), "pump_end.txt: not a number"),
-    ("end_before_start", lambda f: (f / "pump_end.txt").write_text("1767225599.0\n"), "not after its start"),
+    ("missing_end", lambda f: (f / "pump_end.txt").unlink(), "pump_end.txt: missing file"),
+    ("end_before_start", lambda f: touch(f / "pump_end.txt", START_NS - 1_000_000_000), "not after the start"),
 ]
 
 

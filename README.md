@@ -209,6 +209,24 @@ current, which the project's row of that name holds at or under 2. The
 datasheet states the shortest VDD rise time that keeps the clamp's peak
 current under 10 mA at every corner.
 
+## The gate pump
+
+`gatepump` (ports VDD, VSS, VNEG, VPOS) makes the two rails that hold the
+pad's off switches beyond the supplies: VNEG near -VDD/5 and VPOS near
+6 VDD/5, each a ratio of kit resistors to VDD. Its schematic
+`xschem/gatepump.sch` is written by `python3 xschem/gatepump.py` from the
+device list in that script, and a test holds the committed schematic equal
+to the script's output, so change the list and run the script again. The
+cell has no layout yet: signoff judges its seven rows (`vneg_max`,
+`vneg_min`, `vpos_min`, `vpos_max`, `rail_span`, `rail_ripple`,
+`pump_stress`) on the schematic. The `pump` bench (`xschem/pump.sch`) runs
+the cell from VDD's rise with the switches' load and one switching event,
+and its post script `python3 -m gibbon_coil.pump` prints the rails, their
+ripple, the stress inside the pump, the start-up, the event's dips and
+recoveries, the clock, the supply current and the run time. Each corner
+takes some 3 to 7 minutes of one core. `doc/gatepump.md` describes the
+design and its figures.
+
 ## The layout checks
 
     $PYTHON_EXE layout/checks/guard_ring.py GDS LIST     (make check-rings)
@@ -232,6 +250,7 @@ removed clamp ring and one cut via in `padesd` to be caught by them.
 | `esd` | the rule: the netlist and card readers, the diode equation, the clamp's card-based current, the paths and the budgets |
 | `measure` | the post scripts of the `ron`, `iso` and `leak` benches |
 | `waveform`, `hbm`, `powerup` | ngspice raw files and the pad's protection devices in a netlist; the post scripts of the `hbm` and `powerup` benches |
+| `pump` | the post script of the `pump` bench |
 
 ## The flow
 
