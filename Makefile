@@ -154,13 +154,14 @@ tables: venv
 	$(VENV)/bin/python -m gibbon_coil.paper $(PAPER) --out gibbon_coil/data/paper_tables.toml
 
 # Short simulations that answered review cases (probes/README.md); not part of signoff.
-probes: build/probes/clamp_trigger.log
-build/probes/clamp_trigger.log: probes/clamp_trigger.sp
+probes: build/probes/clamp_trigger.log build/probes/well_leakage.log
+	@grep -E '^(v1|v2a|v2b|v3)_(pad|vdd)_peak_v|_iclamp_peak_a|_idn_rev_peak_a' build/probes/clamp_trigger.log
+	@grep -E '^(pw2dn|ps2dn)_na' build/probes/well_leakage.log
+build/probes/%.log: probes/%.sp
 	$(call need,ngspice)
 	@mkdir -p build/probes
-	cd build/probes && ngspice -b ../../probes/clamp_trigger.sp > clamp_trigger.log 2>&1
+	cd build/probes && ngspice -b ../../probes/$*.sp > $*.log 2>&1
 	@! grep -qiE '^(error|.*simulation\(s\) aborted)' $@ || { grep -iE '^error' $@ | head -1 >&2; exit 1; }
-	@grep -E '^(v1|v2a|v2b|v3)_(pad|vdd)_peak_v|_iclamp_peak_a|_idn_rev_peak_a' $@
 
 clean:
 	rm -rf build

@@ -398,26 +398,46 @@ every row that is not covered yet to a row of ``signoff/pending``.
      - Each rail is regulated to a ratio of kit resistors to VDD (VNEG to
        -VDD/5, VPOS to 6 VDD/5), and the project's rows bound each rail on
        both sides beside the span.
-     - Not covered yet: ``coilpad:spec:vneg_max``, ``coilpad:spec:pump_stress``: the ``pump`` bench judges the rows on the schematic until ``plan:cell:gatepump`` lands.
+     - The ``pump`` bench in CI's sign-off run on commit 0c7337428e92, on
+       the schematic at the nine corners (the rows stay open on
+       ``signoff/pending`` until ``plan:cell:gatepump`` gives the
+       extraction): VNEG from -0.642 V (sf_hot) to -0.482 V (ff_cold, at
+       the switching event), VPOS from 3.787 V (fs_hot, at the event) to
+       3.949 V (sf_hot), the span at most 4.591 V. Outside CI, at 3.6 V and
+       ss -40 C, the span reads 4.989 V: it grows as about 1.4 VDD
+       (``doc/gatepump.md``).
    * - DR38: the pad's pfets are on until the pump has charged VPOS, and their oxide takes the zap when the chip is unpowered
      - medium
      - A switch from each supply holds VPOS at VDD and VNEG at VSS until the
        power-on delay releases the pumps; VPOS's capacitors return to VDD,
        so it follows VDD while the supply rises.
-     - Not covered yet: ``coilpad:spec:vneg_max``, ``coilpad:spec:pump_stress``: the ``pump`` bench judges the rows on the schematic until ``plan:cell:gatepump`` lands.
+     - Not covered yet: ``plan:bench:powerup_rails``. The hold switches are
+       in the schematic, and the ``pump`` bench runs from VDD's rise (CI's
+       sign-off run on commit 0c7337428e92, start-up 16 to 37 us); the pad
+       current while the rails come up and the pfet oxide under HBM need
+       ``padesd`` driven from the rails.
    * - DR39: the pump's own nodes run outside VNEG to VPOS
      - medium
      - Each flying plate moves only while a switch holds the flying node at a
        rail, or floats it toward the inside of the rails; every device whose
        node goes beyond a supply sits in the well of that rail; the pump
        bench judges every device's oxide and junctions (row ``pump_stress``).
-     - Not covered yet: ``coilpad:spec:vneg_max``, ``coilpad:spec:pump_stress``: the ``pump`` bench judges the rows on the schematic until ``plan:cell:gatepump`` lands.
+     - The row ``pump_stress`` in CI's sign-off run on commit 0c7337428e92,
+       over every device of the schematic at the nine corners (open on
+       ``signoff/pending`` until the extraction): the largest gate oxide
+       voltage 4.20 V (ss_hot) and the largest forward bias 0.260 V
+       (fs_cold), 0.867 of the row.
    * - DR40: a ring oscillator's transients do not fit the CI budget as planned
      - medium
      - The clock runs at 5 MHz or less at the fastest corner, the pump bench
        settles within about 200 clock periods, and each transient's run time
        is measured and stated.
-     - Not covered yet: ``coilpad:spec:vneg_max``, ``coilpad:spec:pump_stress``: the ``pump`` bench judges the rows on the schematic until ``plan:cell:gatepump`` lands.
+     - CI's sign-off run on commit 0c7337428e92: the clock runs at
+       1.54 MHz (ss_hot) to 3.87 MHz (ff_cold), the rails settle within 67
+       clock periods (fs_cold), and the bench takes 184 to 483 s a corner,
+       2794 s over the nine. On the plan's two CI cores that is about 23 of
+       the sign-off run's 30 minutes: not covered yet on that budget,
+       ``plan:budget:pump_bench``.
    * - DR41: the leakage transient could not see the pfet half
      - low
      - The transient runs at sf and fs 125 C and compares the switches'

@@ -9,8 +9,8 @@ T {pump: gatepump from VDD's rise, with the load of the switches that its rails 
 VDD rises from 0 to vdd in 1 us from an unpowered start. VNEG carries the gates of both mux channels'
 nfets (n 100/0.5, nf 10 each, tgmux2) and VPOS their pfets (p 250/0.5, nf 25 each), with drains, sources and
 bodies on the other rail: the gates sit in accumulation, their largest capacitance. Each rail also carries
-20 nA of junction leakage, about twice the level shifters' wells at 125 C by the kit's pw2dn and ps2dn cards
-(three drivers of about 400 um2 of well), held at every corner. At 70 us the switching event: the gates of
+20 nA of junction leakage, held at every corner: the probe well_leakage gives 13.1 nA on VPOS and 0.93 nA on
+VNEG for the level shifters' wells at 125 C (three drivers of 400 um2 of well). At 70 us the switching event: the gates of
 MT's nfets (n 200/0.5, nf 20, twice, padesd) move from VDD onto VNEG and those of its pfets (p 500/0.5, nf 50,
 twice) from VSS onto VPOS, each through a 100 ohm switch. The run ends at 87 us. The transient goes to
 pump.raw with every node, resampled on a 1 ns grid; python3 -m gibbon_coil.pump prints the rails, their ripple, the

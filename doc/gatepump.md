@@ -6,7 +6,7 @@ sits at the rail that one of its ends is at. With its nfets' gates at VNEG,
 about 0.66 V below VSS, and its pfets' gates at VPOS, about 0.66 V above VDD,
 a channel's off current falls about a hundredfold, while Ron and the
 capacitances of the 1 GHz path stay as they are. The level shifters that move
-the switches' gates onto these rails belong to `tgmux2` and `padesd`; this
+the switches' gates onto these rails belong to `tgmux2` and `padesd`. This
 cell only makes the rails.
 
 The cell is a schematic so far. `xschem/gatepump.sch` is written by
@@ -70,20 +70,21 @@ turning off cannot kick the node past its rail.
 
 ### Regulation
 
-Each rail is regulated to a ratio of kit resistors to VDD. A divider of 12
-equal units (176 um each, about 1.3 Mohm) from VDD to PN taps VNEG's sense
-node 7 units above PN; another from PP to VSS taps VPOS's 7 units below PP.
-Both sense nodes are compared with REF, the middle of a two-unit divider of
-VDD. The taps meet REF at PN = -VDD/5 (-0.66 V) and PP = 6 VDD/5 (3.96 V).
+Each rail is regulated to a ratio of kit resistors to VDD. The unit is a
+strip of 176 um (about 1.3 Mohm). A divider from VDD to PN, 5 units and
+7 units long, taps VNEG's sense node 7 units above PN. Another, from PP to
+VSS, taps VPOS's 7 units below PP. Both sense nodes are compared with REF,
+the middle of a divider of 2 and 2 units across VDD. The taps meet REF at PN = -VDD/5 (-0.66 V) and PP = 6 VDD/5 (3.96 V).
 
 An error amplifier on each rail (an nfet pair of 20/2 in four fingers on a
-pfet mirror, its gain set near 30 by a 1050 um shunt across the mirror) sets
-the level to which a source follower lifts the plate. Each clock period then
-moves the charge that the load takes, rather than a whole packet. The loop's
-gain a period (the amplifier's gain, the divider's 7/12, the follower's gain
-and the flying capacitor over the reservoir, about 0.35) stays below one, so
-the sampled loop does not ring. The amplifier holds each rail within about
-25 mV of its target, and the figures below hold this.
+pfet mirror, its gain set by a 1050 um shunt across the mirror) sets the
+level to which a source follower lifts the plate. Each clock period then
+moves the charge that the load takes, rather than a whole packet. The loop is
+sampled once a period, so its gain a period, the amplifier's gain times the
+divider's ratio, the follower's gain and the flying capacitor over the
+reservoir, must stay below about one. The reservoir of 30 pF against the
+flying 1.5 pF keeps it there, and the bench's rails settle at every corner
+(below), close to their targets.
 
 The plan's comparator, which enables the pump while the rail is short of its
 target, was tried first on an earlier schematic. Its on-off cycle moved the
@@ -123,9 +124,9 @@ MIMs add up to about 76 000 um2, which the layout can halve by stacking
 `xschem/pump.sch` runs the cell from an unpowered start. VDD rises from 0 to
 3.3 V in 1 us. VNEG carries the gates of both mux channels' nfets and VPOS
 their pfets, in accumulation (their largest capacitance), and each rail
-carries 20 nA of junction leakage. That is about twice the level shifters'
-wells at 125 C by the kit's `pw2dn` and `ps2dn` cards (three drivers of about
-400 um2 of well), and the bench holds it at every corner. At 70 us, the gates
+carries 20 nA of junction leakage at every corner. The probe `well_leakage`
+(`probes/README.md`) gives 13.1 nA on VPOS and 0.93 nA on VNEG for the level
+shifters' wells at 125 C (three drivers of 400 um2 of well). At 70 us, the gates
 of MT's nfets move from VDD onto VNEG and those of its pfets from VSS onto
 VPOS, each through a 100 ohm switch. The run ends at 87 us. Every node is
 resampled on a 1 ns grid (`linearize`), and the post script reads the
@@ -149,7 +150,79 @@ means by the ripple window's start, or have not come back within 10 mV for
 
 ## Results
 
-The figures of each corner come from the sign-off run of the committed cell.
+The figures below come from CI's sign-off run on commit 0c7337428e92
+(`signoff run signoff/coilpad.toml`: every row met on the schematic at every
+corner, each open only because the cell has no layout yet). The worst of each
+row is in bold.
+
+| corner | VNEG highest (V) | VNEG lowest (V) | VPOS lowest (V) | VPOS highest (V) | span (V) | ripple (mV) | oxide (V) | forward (V) | stress |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.509 | -0.625 | 3.813 | 3.937 | 4.561 | 0.272 | 4.18 | 0.250 | 0.836 |
+| ss_cold | -0.520 | -0.621 | 3.826 | 3.936 | 4.557 | 0.146 | 4.16 | 0.237 | 0.833 |
+| ss_hot | -0.538 | -0.640 | 3.832 | 3.942 | 4.583 | 0.472 | 4.20 | 0.251 | 0.839 |
+| ff_cold | **-0.482** | -0.613 | 3.793 | 3.933 | 4.546 | 0.223 | 4.16 | 0.246 | 0.833 |
+| ff_hot | -0.498 | -0.631 | 3.792 | 3.934 | 4.565 | 0.598 | 4.18 | 0.242 | 0.835 |
+| sf_cold | -0.512 | -0.616 | 3.829 | 3.941 | 4.556 | 0.134 | 4.14 | 0.221 | 0.829 |
+| sf_hot | -0.536 | **-0.642** | 3.837 | **3.949** | **4.591** | 0.357 | 4.18 | 0.234 | 0.836 |
+| fs_cold | -0.489 | -0.617 | 3.791 | 3.928 | 4.546 | 0.242 | 4.18 | 0.260 | **0.867** |
+| fs_hot | -0.500 | -0.629 | **3.787** | 3.926 | 4.556 | **0.695** | 4.19 | 0.257 | 0.858 |
+| limit | at or under -0.4 | at or over -0.9 | at or over 3.7 | at or under 4.2 | at or under 5.0 | at or under 1 | 5.0 | 0.3 | at or under 1 |
+
+The highest VNEG and the lowest VPOS fall at the switching event. The lowest
+VNEG over the run, -0.61 to -0.64 V, lies within 50 mV of its target of
+-0.66 V, and the highest VPOS, 3.93 to 3.95 V, within 40 mV of 3.96 V. The ripple is largest at the hot corners, where the clock is slowest
+and the rails are still closing on their levels in the ripple window.
+
+Start-up, the switching event and the supply current, from the same run:
+
+| corner | clock (MHz) | start-up (us) | VNEG dip (mV) | VNEG back (us) | VPOS dip (mV) | VPOS back (us) | supply (uA) | run time (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.46 | 23.7 | 115 | 7.1 | 123 | 8.3 | 37.6 | 303 |
+| ss_cold | 2.58 | 24.5 | 101 | 8.1 | 110 | 8.9 | 34.8 | 325 |
+| ss_hot | 1.54 | 36.6 | 102 | 9.3 | 110 | 11.6 | 29.2 | 184 |
+| ff_cold | 3.87 | 16.1 | 131 | 5.5 | 140 | 6.0 | 51.0 | 483 |
+| ff_hot | 2.28 | 25.9 | 133 | 6.5 | 141 | 8.4 | 42.7 | 261 |
+| sf_cold | 2.83 | 22.2 | 104 | 8.1 | 111 | 8.8 | 42.3 | 370 |
+| sf_hot | 1.70 | 31.9 | 106 | 9.1 | 111 | 11.3 | 35.2 | 193 |
+| fs_cold | 3.53 | 18.9 | 128 | 5.5 | 138 | 6.2 | 43.1 | 424 |
+| fs_hot | 2.08 | 31.8 | 129 | 6.6 | 140 | 9.4 | 36.2 | 251 |
+
+- Start-up counts from the start of VDD's ramp to the last time either rail
+  lies outside 10 mV of its settled mean: 16 to 37 us, at most 67 clock
+  periods (fs_cold). The back times count from the event to the rail's return
+  within the same 10 mV.
+- The supply current is the mean over the ripple window, with the rails
+  settled and the switches' load on them: 29 to 51 uA, the most where the
+  clock is fastest.
+- The run time is ngspice's, a corner on one core while the others ran beside
+  it: 184 to 483 s, 2794 s over the nine corners. The whole run is 87 us,
+  134 clock periods at ss_hot and 336 at ff_cold. On the two cores of the
+  plan's CI budget this bench alone takes about 23 minutes of the 30 that the
+  sign-off run may take (`plan:budget:pump_bench`).
+- The filter passes about 1/150 of the pump's ripple at 2.5 MHz: 0.00653
+  (VNEG) and 0.00651 (VPOS) in an AC run of the netlist's own resistors and
+  capacitors at tt, against 0.00658 and 0.00661 by hand from their R and C
+  (`tests/test_gatepump_sims.py`, run with pytest on commit 0c73374).
+
+## Crossings outside the corners
+
+The `pump` bench ran once outside CI at four crossings that the specification's
+corners do not hold: its deck with the kit's models at each crossing,
+`python3 -m gibbon_coil.pump` on the run (on commit 0c73374, with the event
+at 70 us).
+
+| crossing | VNEG highest (V) | VPOS lowest (V) | VPOS highest (V) | span (V) | ripple (mV) | stress | start-up (us) |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C, res and cap low, 3.3 V | -0.483 | 3.793 | 3.929 | 4.538 | 0.321 | 0.830 | 19.2 |
+| ff, 125 C, res and cap high, 3.3 V | -0.541 | 3.835 | 3.949 | 4.597 | 0.298 | 0.838 | 31.2 |
+| ff, 125 C, res and cap low, 3.0 V | -0.445 | 3.443 | 3.570 | 4.136 | 0.659 | 0.763 | 28.8 |
+| ss, -40 C, res and cap high, 3.6 V | -0.577 | 4.179 | 4.301 | 4.989 | 0.124 | 0.910 | 22.9 |
+
+The rails follow VDD by their ratios, so the span is about 1.4 VDD: 4.99 V at
+3.6 V, with 11 mV left to the 5.0 V gate rating. Above about 3.6 V the span
+passes it. At 3.0 V, VNEG's highest point at the switching event is -0.445 V,
+45 mV inside -0.4 V. The specification runs every corner at 3.3 V, where
+neither case arises.
 
 ## Open items
 

@@ -229,3 +229,23 @@ study kept a spiral of 5 turns, Topology study, section "Mux width and
 switch size"). RT outside 15 to 35 ohm. Lengths
 between those listed, and an n longer than 4 um. Off currents at other
 temperatures than 125 C. Mismatch.
+
+## well_leakage.sp: how much junction leakage the gate pump's rails carry
+
+Question (the `pump` bench's load): at 125 C, how much current do the wells of
+the level shifters that will hold the switches draw from VNEG and VPOS?
+
+Run, from the repository root (about 5 s, one thread; the log is
+build/probes/well_leakage.log, and make prints the two currents):
+
+    make probes
+
+Three drivers (MT and both mux channels), each in a well of 20 um x 20 um:
+1200 um^2 and 240 um of perimeter on each rail. The isolated p-wells sit at
+VNEG (-0.66 V) over deep n-well at VDD, the kit's `diode_pw2dn`; the n-wells
+sit at VPOS (3.96 V) over the substrate, taken as the kit's `diode_ps2dn`
+(the kit has no separate n-well to substrate card in its combined set). Kit
+models `tt`, 125 C; the diode cards do not change with the process corner.
+
+Result: 0.93 nA on VNEG and 13.1 nA on VPOS. The `pump` bench holds 20 nA on
+each rail at every corner.
