@@ -195,6 +195,16 @@ def test_largest_oxide_voltage_over_the_devices(tmp_path, cards, ox_n, ox_p):
     assert got["pump_oxide"] == pytest.approx(4.0, rel=1e-9)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["lower_first", "higher_first"])
+def test_largest_forward_bias_over_the_devices(order):
+    # Two nfets whose bodies rise 0.1 V and 0.25 V above a drain: the larger wins in either card order.
+    devices = [("xm1", pump.NFET, ("v(d1)", "v(g)", "v(s)", "v(b1)")), ("xm2", pump.NFET, ("v(d2)", "v(g)", "v(s)", "v(b2)"))]
+    vectors = {"v(d1)": [0.0, -0.1], "v(b1)": [0.0, 0.0], "v(d2)": [0.0, 0.0], "v(b2)": [0.25, 0.0],
+               "v(g)": [1.0, 1.0], "v(s)": [0.0, 0.0]}
+    got = pump.stress(vectors, [devices[k] for k in order], "x")
+    assert got[1] == pytest.approx(0.25)
+
+
 @pytest.mark.parametrize("neg, pos", [(0.3e-3, 0.7e-3), (0.7e-3, 0.3e-3)])
 def test_larger_ripple_of_the_two_rails(tmp_path, neg, pos):
     got = figures(run_post(run_folder(tmp_path, neg_ripple=neg, pos_ripple=pos)))

@@ -203,6 +203,12 @@ Start-up, the switching event and the supply current, from the same run:
   (VNEG) and 0.00651 (VPOS) in an AC run of the netlist's own resistors and
   capacitors at tt, against 0.00658 and 0.00661 by hand from their R and C
   (`tests/test_gatepump_sims.py`, run with pytest on commit 0c73374).
+- The regulated levels at tt sit a little inside their ratios: VNEG -0.625 V
+  against -0.660 V and VPOS 3.937 V against 3.960 V, the means over 35 to
+  40 us of the bench cut short before its event (the same test file, run with
+  pytest on commit 0786aa4). The amplifier's finite gain leaves this
+  difference: the plate needs a lift above its balance point to carry the
+  load.
 
 ## Crossings outside the corners
 
