@@ -39,15 +39,6 @@ class PowerupError(waveform.WaveformError):
     """A run folder that cannot give a figure; str() is the one line to print."""
 
 
-def interpolate(times, values, at):
-    """values at time `at`, linear between the two points around it."""
-    for k in range(1, len(times)):
-        if times[k] >= at:
-            t0, t1 = times[k - 1], times[k]
-            return values[k - 1] + (values[k] - values[k - 1]) * (at - t0) / (t1 - t0)
-    return values[-1]
-
-
 def time_above(times, values, threshold):
     """Total time that |values| stays above threshold, the crossings found by linear interpolation."""
     total = 0.0
@@ -83,7 +74,7 @@ def check_supply(path, vectors, start, end):
     final = level[-1]
     if final <= 0:
         raise PowerupError(f"{path}: the supply ends at {final!r} V")
-    at_start, at_end = interpolate(times, level, start), interpolate(times, level, end)
+    at_start, at_end = waveform.interpolate(times, level, start), waveform.interpolate(times, level, end)
     if abs(at_start) > LEVEL_TOL * final or abs(at_end - final) > LEVEL_TOL * final:
         raise PowerupError(f"{path}: the supply reads {at_start:.4g} V at {start:g} s and {at_end:.4g} V at "
                            f"{end:g} s, not a ramp from 0 to {final:.4g} V between them")
@@ -118,7 +109,7 @@ def case_figures(folder, clamp, name, start, end):
     check_supply(path, vectors, start, end)
     current = waveform.role_current(vectors, PREFIX, clamp, path)
     peak = max(current, key=abs)
-    return peak, time_above(times, current, ON_THRESHOLD_A), interpolate(times, current, end + SETTLE_S)
+    return peak, time_above(times, current, ON_THRESHOLD_A), waveform.interpolate(times, current, end + SETTLE_S)
 
 
 def worst(values):

@@ -8,7 +8,7 @@ import re
 import sys
 
 from gibbon_coil.measure import read_lines
-from gibbon_coil.waveform import WaveformError, post_main, read_raw, subcircuit_cards
+from gibbon_coil.waveform import WaveformError, interpolate, post_main, read_raw, subcircuit_cards
 
 # The deck's cell, its instance, its raw file and the two files it touches around its transient.
 CELL = "gatepump"
@@ -133,21 +133,11 @@ def check_time(where, vectors):
     return times
 
 
-def at(times, values, when):
-    """values at time `when`, linear between the two points around it."""
-    k = bisect.bisect_left(times, when)
-    if k == len(times):
-        return values[-1]
-    if times[k] == when or k == 0:
-        return values[k]
-    return values[k] + (values[k - 1] - values[k]) * (times[k] - when) / (times[k] - times[k - 1])
-
-
 def window(times, values, start, end):
     """(times, values) from start to end, the two ends interpolated."""
     first, last = bisect.bisect_right(times, start), bisect.bisect_left(times, end)
     return ([start, *times[first:last], end],
-            [at(times, values, start), *values[first:last], at(times, values, end)])
+            [interpolate(times, values, start), *values[first:last], interpolate(times, values, end)])
 
 
 def mean(times, values):

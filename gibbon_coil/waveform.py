@@ -3,6 +3,7 @@
 # Use the standard library only, as the other post scripts do.
 import argparse
 import array
+import bisect
 import math
 import os
 import re
@@ -66,6 +67,16 @@ def read_raw(path):
         if not all(math.isfinite(v) for v in vector):
             fail(path, f"vector {name} is not finite")
     return vectors
+
+
+def interpolate(times, values, at):
+    """values at time `at`, linear between the two points around it; the end values outside the run."""
+    k = bisect.bisect_left(times, at)
+    if k == len(times):
+        return values[-1]
+    if times[k] == at or k == 0:
+        return values[k]
+    return values[k] + (values[k - 1] - values[k]) * (times[k] - at) / (times[k] - times[k - 1])
 
 
 def subcircuit_cards(path, cell):

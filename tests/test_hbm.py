@@ -4,7 +4,6 @@ import math
 import os
 import re
 import shutil
-import struct
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from gibbon_coil import esd, hbm, waveform
+from rawfile import write_raw
 from test_measure import figures
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -61,18 +61,6 @@ def ngspice(folder, deck, timeout):
 
 def measures(log):
     return {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", log, re.M)}
-
-
-def write_raw(path, columns, points=None):
-    """An ngspice binary raw file of one real plot: columns maps names to equal-length lists."""
-    names = list(columns)
-    count = len(columns[names[0]]) if points is None else points
-    head = ["Title: a test plot", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-            f"No. Variables: {len(names)}", f"No. Points: {count}", "Variables:"]
-    head += [f"\t{i}\t{name}\t{'time' if name == 'time' else 'current'}" for i, name in enumerate(names)]
-    rows = zip(*(columns[name] for name in names))
-    body = b"".join(struct.pack(f"<{len(names)}d", *row) for row in rows)
-    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + body)
 
 
 def currents(clamp, up, down, stop=hbm.TRAN_STOP_S):

@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from gibbon_coil import powerup
+from rawfile import write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "powerup"
@@ -33,17 +34,6 @@ def row_limit():
     rows = [row for row in config["spec"] if row["name"] == "settle_ratio"]
     assert len(rows) == 1 and rows[0]["figure"] == "powerup.settle_ratio"
     return rows[0]["max"]
-
-
-def write_raw(path, vectors, plot="Transient Analysis"):
-    """An ngspice binary raw file of one real plot, the vectors in the order given."""
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    lines = ["Title: powerup case", "Date: none", f"Plotname: {plot}", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'current'}" for index, name in enumerate(names)]
-    values = [vectors[name][k] for k in range(points) for name in names]
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + struct.pack(f"<{len(values)}d", *values))
 
 
 def finger(name):

@@ -1,7 +1,6 @@
 """Pump bench post script."""
 
 import os
-import struct
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from gibbon_coil import pump
+from rawfile import write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -47,17 +47,6 @@ CAP_CARD = "XC1 pg VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1"
 
 def netlist(*cards, cell="gatepump"):
     return "\n".join(["* gatepump, a stand-in", f".subckt {cell} VDD VSS VNEG VPOS", *cards, ".ends", ""])
-
-
-def write_raw(path, vectors):
-    """An ngspice binary raw file of one real plot, the vectors in the order given."""
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    lines = ["Title: pump case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
-    values = [vectors[name][k] for k in range(points) for name in names]
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + struct.pack(f"<{len(values)}d", *values))
 
 
 def rail(level, extreme, ripple, dip, tail, spikes):

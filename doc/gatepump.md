@@ -95,7 +95,7 @@ the regulation to the same resistor ratio.
 
 ### Start-up and the hold switches
 
-A power-on delay (a 500 um resistor and a 15 um MIM, about 2 us) raises READY
+A power-on delay (a 500 um resistor and a 15 um MIM, an RC of 1.7 us by hand) raises READY
 after VDD. Until then the ring stands still, and two hold switches tie PN to
 VSS (an nfet of 4/0.5 in PN's well) and PP to VDD (a pfet of 4/0.5 in PP's
 well), each through a level shifter from the delay. Every pfet that faces
@@ -116,7 +116,7 @@ The output capacitors set the dip when a switch turns off and its gate charge
 lands on the rail. VPOS's is twice VNEG's because MT's pfets hold about 2.5
 times the gate area of its nfets. The filter attenuates the pump's ripple at
 the clock about 150 times (a test checks this against a hand calculation). The
-MIMs add up to about 76 000 um2, which the layout can halve by stacking
+MIMs add up to 76 477 um2 of drawn area, which the layout can halve by stacking
 `cap_mim_m3_2` over `cap_mim_m3_1`.
 
 ## The pump bench
