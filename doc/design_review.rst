@@ -28,7 +28,9 @@ every row that is not covered yet to a row of ``signoff/pending``.
        0, 0.825, 1.65, 2.475 and 3.3 V with VT at the level, on the
        extracted ``padesd`` and ``tgmux2``: the chosen spiral's worst
        bandwidth falls at 1.65 V (ss_hot), its worst S11 at 0 V (ff_cold),
-       and its worst gain is 1.471x.
+       and its worst gain is 1.471x. The five levels miss the mux's Ron
+       peak near 2.1 V, where the gain falls below 1.3x at ss_hot
+       (``coilpad:spec:bandwidth_gain``).
    * - DR2: the bandwidth gain collapses over corners
      - high
      - The sizing scores every corner with the spiral's own resistance at
@@ -169,8 +171,9 @@ every row that is not covered yet to a row of ``signoff/pending``.
        placements, the split and a bridged T-coil beside it.
      - ``make topology`` on commit 4e94ffa (``doc/topology.md``): the
        termination spiral (d_out 214 um, 4 turns, w 12 um, RT 25 ohm) holds
-       every rf row at 0.9, 1.0 and 1.1 times its Ls, with a worst gain of
-       1.449x at ss_hot and S11 of -11.08 dB at ff_cold. No other placement
+       every rf row at the study's pad levels at 0.9, 1.0 and 1.1 times its
+       Ls, with a worst gain of 1.449x at ss_hot and S11 of -11.08 dB at
+       ff_cold. No other placement
        holds: the termination at the pad reaches 1.034x at S11 -10.19 dB, and
        1.215x only where S11 is -8.98 dB; behind the spiral 0.977x; the split
        1.112x; the T-coil 1.036x.
@@ -335,7 +338,8 @@ every row that is not covered yet to a row of ``signoff/pending``.
        times its Ls with the leads, in the sizing and in the topology study.
      - ``make size-doc`` on commit 17ccc0a: the chosen spiral holds in the
        direct decks at 0.9, 1.0 and 1.1 times Ls + Llead, with gains of
-       1.377x, 1.471x and 1.552x and S11 of -11.22, -10.68 and -10.13 dB.
+       1.377x, 1.471x and 1.552x at the five levels and S11 of -11.22,
+       -10.68 and -10.13 dB.
        ``tests/test_size.py`` refuses a shape whose S11 at 1.1 times is
        -9.99 dB. The topology study on
        commit 4e94ffa goes down its ranking until a candidate holds at all

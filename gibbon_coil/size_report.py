@@ -10,6 +10,14 @@ from gibbon_coil.markdown import reflow, table
 
 UM, NH = S.UM, S.NH
 PLOTTED_TURNS = 4
+COUNT_WORDS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten")
+
+# A case on the built cells between the sizing's own levels, found outside the sizing's runs: the mux's Ron
+# peaks near 2.1 V, which none of the levels samples (the open row coilpad:spec:bandwidth_gain).
+BETWEEN_LEVELS = ("Between them, near 2.1 V at ss_hot, where the mux's Ron peaks, the bandwidth gain falls below "
+                  "{gain:g}x, so the row is not met on these cells. At 0.9 times Ls, too, the shape holds only at "
+                  "the five levels: near 2.1 V its gain falls further below {gain:g}x. This case comes from "
+                  "outside this run and stays open as `coilpad:spec:bandwidth_gain`.")
 
 
 def ghz(value):
@@ -18,6 +26,20 @@ def ghz(value):
 
 def level_text(level):
     return f"{level:g} V"
+
+
+def count_text(count):
+    return COUNT_WORDS[count] if count < len(COUNT_WORDS) else f"{count}"
+
+
+def held_text(result, limits):
+    """What the chosen shape holds, and where between the levels it does not."""
+    if not result.held:
+        return f"No shape holds every constraint; the chosen one misses {', '.join(result.figures.failed(limits))}."
+    text = f"It holds every row. It holds them at the {count_text(len(result.levels))} levels."
+    if tuple(result.levels) == T.LEVELS_V and "ss_hot" in [corner.name for corner in result.corners]:
+        text += " " + BETWEEN_LEVELS.format(gain=limits.gain)
+    return text
 
 
 def plotted(result):
@@ -176,8 +198,8 @@ def doc_text(result, commit, plot_name):
             f"{typical.ls / NH:.3f}", f"{typical.llead / NH:.3f}", f"{typical.greenhouse / NH:.3f}",
             f"{typical.r_dc:.2f}",
             f"{ghz(found.srf)} ({found.srf_corner}), {found.srf / nominal.bw:.2f}x the worst bandwidth"]]), "",
-        ("It holds every row." if result.held else
-         f"No shape holds every constraint; the chosen one misses {', '.join(found.failed(limits))}."), "",
+        held_text(result, limits), "",
+        f"Each Ls scale's rows, worst over the {count_text(len(result.levels))} levels:", "",
         table(["Ls scale", "worst bandwidth, GHz", "worst gain", "worst S11, dB", "largest peaking, dB"],
               [[f"{scale:g}", *rows_cells(found.rows[scale])] for scale in S.SCALES]), "",
         f"The rows' limits: bandwidth at least {limits.bw_ghz:g} GHz, bandwidth gain at least "

@@ -543,8 +543,9 @@ def why_text(results):
     if chosen.held:
         others = [name for name in held if name != results.chosen]
         text = (f"The study keeps the {results.chosen} arrangement: {T.ARRANGEMENT_TEXT[results.chosen]}. It holds "
-                f"bandwidth, bandwidth gain and S11 at every corner, level and mux state, at 0.9, 1.0 and 1.1 times "
-                f"its Ls, with the largest worst gain of the arrangements that hold ({chosen.rows.gain:.3f}x at "
+                f"bandwidth, bandwidth gain and S11 at every corner, at the study's pad levels and in both mux "
+                f"states, at 0.9, 1.0 and 1.1 times its Ls, with the largest worst gain of the arrangements that "
+                f"hold ({chosen.rows.gain:.3f}x at "
                 f"{chosen.rows.gain_corner}).")
         if others:
             text += f" {', '.join(others)} also hold{'s' if len(others) == 1 else ''}, with less gain."
@@ -708,8 +709,8 @@ candidate sits nearest an edge of the window in which S11 holds in both mux stat
 
 {termination}
 
-Over every corner, level and mux state, S11 holds for RT from {rt_s11}, and every row holds for RT from {rt_all}
-(nominal values, at the typical corner and 27 C).
+Over every corner, the study's pad levels and both mux states, S11 holds for RT from {rt_s11}, and every row
+holds for RT from {rt_all} (nominal values, at the typical corner and 27 C).
 
 ## Resistor material
 

@@ -236,6 +236,9 @@ def test_a_95_ohm_termination_keeps_s11(tmp_path, monkeypatch, capsys):
     written = doc.read_text()
     assert "from commit abc" in written
     assert "| 214.2 | 4 | 12 | 1.6 |" in written
+    # The case between the levels is written only for the sizing's own levels and corners, which hold ss_hot
+    assert "Each Ls scale's rows, worst over the five levels:" in written
+    assert "Ron peaks" not in written
     assert "![worst gain and S11 against Ls + Llead](sizing.png)" in written
     assert (tmp_path / "sizing.png").stat().st_size > 0
 

@@ -167,15 +167,16 @@ its ends joined, and every shape of the pruned grid is joined to that network
 with its own pi model at each corner. The best shapes then run in ngspice with
 the spiral in the deck, at 0.9, 1.0 and 1.1 times Ls, and the pick is made on
 those figures: the largest worst bandwidth gain with S11, the bandwidth and the
-self-resonance held at every corner, level and mux state. It writes
-`build/size/spiral.toml` and `build/size/spiral_pi.spice` (`make size`, about
-three minutes on 8 cores). `design/spiral.toml` is the committed copy, and
-signoff's `[[rebuilt]]` holds the two equal, so CI sizes the spiral again from
-the extractions that it has just made. Where no shape holds every row, it still
-writes the best by a stated rule with the unmet rows, and exits 0. A missing
-extraction or tool, an ngspice run that fails or stops early and a garbled line
-of its output stop it with one line and status 1. `make size-doc` also rewrites
-`doc/sizing.md` and its plot `doc/sizing.png`.
+self-resonance held at every corner, at the five levels 0, 0.825, 1.65, 2.475
+and 3.3 V, and in both mux states. It writes `build/size/spiral.toml` and
+`build/size/spiral_pi.spice` (`make size`, about three minutes on 8 cores).
+`design/spiral.toml` is the committed copy, and signoff's `[[rebuilt]]` holds
+the two equal, so CI sizes the spiral again from the extractions that it has
+just made. Where no shape holds every row, it still writes the best by a stated
+rule with the unmet rows, and exits 0. A missing extraction or tool, an ngspice
+run that fails or stops early and a garbled line of its output stop it with one
+line and status 1. `make size-doc` also rewrites `doc/sizing.md` and its plot
+`doc/sizing.png`.
 
 | module | does |
 |---|---|

@@ -199,13 +199,13 @@ the other rail: about 69 nA at sf. The up-diode adds about 10 nA at 0 V.
 The probe `termination_switch` (`probes/README.md`, run on commit a74a868)
 scored nine sizes and lengths of MT on the topology study's model. Besides the
 study's switch, only 4 gates of an nfet of 544 um at L 4 um and a pfet of 1000
-um at L 1 um hold the three rf rows at 0.9, 1.0 and 1.1 times Ls. That switch
-leaks 9.35 nA at sf and 125 C, 19.17 nA with the diodes, at 12 700 um^2 of
-gate, 18 times the study's. padesd keeps the study's switch, because the mux
-alone adds about 69 nA with INB at the other rail, so neither switch can hold
-the row until tgmux2's off channels leak less (`plan:tgmux2:pad_leakage`). The
-long switch would also leave only 0.83 nA of leakage margin and 0.022x of gain
-margin (`plan:padesd:switch_leakage`).
+um at L 1 um hold the three rf rows at the study's pad levels at 0.9, 1.0 and
+1.1 times Ls. That switch leaks 9.35 nA at sf and 125 C, 19.17 nA with the
+diodes, at 12 700 um^2 of gate, 18 times the study's. padesd keeps the study's
+switch, because the mux alone adds about 69 nA with INB at the other rail, so
+neither switch can hold the row until tgmux2's off channels leak less
+(`plan:tgmux2:pad_leakage`). The long switch would also leave only 0.83 nA of
+leakage margin and 0.022x of gain margin (`plan:padesd:switch_leakage`).
 
 ### Human-body-model zaps
 

@@ -85,7 +85,12 @@ gain, each at the worst of the three scales, writes the unmet rows in `spiral.to
 |---|---|---|---|---|
 | 3.758 | 0.401 | 3.682 | 6.81 | 7.71 (ss_hot), 3.51x the worst bandwidth |
 
-It holds every row.
+It holds every row. It holds them at the five levels. Between them, near 2.1 V at ss_hot, where the mux's
+Ron peaks, the bandwidth gain falls below 1.3x, so the row is not met on these cells. At 0.9 times Ls,
+too, the shape holds only at the five levels: near 2.1 V its gain falls further below 1.3x. This case
+comes from outside this run and stays open as `coilpad:spec:bandwidth_gain`.
+
+Each Ls scale's rows, worst over the five levels:
 
 | Ls scale | worst bandwidth, GHz | worst gain | worst S11, dB | largest peaking, dB |
 |---|---|---|---|---|

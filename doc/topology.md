@@ -91,9 +91,9 @@ The largest worst gain that each arrangement reached on its grid, whether or not
 ## The chosen arrangement
 
 The study keeps the termination arrangement: termination spiral: PAD, spiral, RT, MT, VT, the mux on
-PAD. It holds bandwidth, bandwidth gain and S11 at every corner, level and mux state, at 0.9, 1.0 and
-1.1 times its Ls, with the largest worst gain of the arrangements that hold (1.449x at ss_hot). No other
-arrangement holds every row.
+PAD. It holds bandwidth, bandwidth gain and S11 at every corner, at the study's pad levels and in both
+mux states, at 0.9, 1.0 and 1.1 times its Ls, with the largest worst gain of the arrangements that hold
+(1.449x at ss_hot). No other arrangement holds every row.
 
 The kept candidate at 0.9, 1.0 and 1.1 times its Ls + Llead:
 
@@ -136,8 +136,8 @@ window in which S11 holds in both mux states.
 | fs_cold | 0 V | 26.3 to 74.5 (sweep end) | 29.2 | +2.9 |
 | fs_hot | 0 V | 26.0 to 84.1 | 38.5 | +12.5 |
 
-Over every corner, level and mux state, S11 holds for RT from 22.5 to 52.5 ohm, and every row holds for
-RT from 22.5 to 30 ohm (nominal values, at the typical corner and 27 C).
+Over every corner, the study's pad levels and both mux states, S11 holds for RT from 22.5 to 52.5 ohm,
+and every row holds for RT from 22.5 to 30 ohm (nominal values, at the typical corner and 27 C).
 
 ## Resistor material
 
