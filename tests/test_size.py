@@ -7,12 +7,14 @@ import shutil
 import stat
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from gibbon_coil import cli, geometry, stack
 from gibbon_coil import size as S
+from gibbon_coil import size_report as R
 from gibbon_coil import topology as T
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -241,6 +243,23 @@ def test_a_95_ohm_termination_keeps_s11(tmp_path, monkeypatch, capsys):
     assert "Ron peaks" not in written
     assert "![worst gain and S11 against Ls + Llead](sizing.png)" in written
     assert (tmp_path / "sizing.png").stat().st_size > 0
+
+
+def test_the_case_between_the_levels_is_written_only_for_the_sizings_levels_and_corners():
+    limits = SimpleNamespace(gain=1.3)
+    corner = SimpleNamespace
+    own = SimpleNamespace(held=True, levels=T.LEVELS_V, corners=(corner(name="tt"), corner(name="ss_hot")))
+    text = R.held_text(own, limits)
+    assert text.startswith("It holds every row. It holds them at the five levels. Between them, near 2.1 V")
+    assert "falls below 1.3x" in text
+    assert "Ron peaks" not in R.held_text(replace_ns(own, levels=(0.0, 1.65)), limits)
+    assert "Ron peaks" not in R.held_text(replace_ns(own, corners=(corner(name="tt"),)), limits)
+    missed = replace_ns(own, held=False, figures=SimpleNamespace(failed=lambda limits: ("s11",)))
+    assert R.held_text(missed, limits) == "No shape holds every constraint; the chosen one misses s11."
+
+
+def replace_ns(namespace, **changes):
+    return SimpleNamespace(**{**vars(namespace), **changes})
 
 
 # What must stop
